@@ -1,0 +1,60 @@
+# Bunlo capless LDO
+
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIG := signoff/bunlo.toml
+CONFIGS := $(wildcard signoff/*.toml)
+LIMITS := $(wildcard signoff/*.limits.toml)
+
+SEED ?= 7
+N ?= 30
+VIN ?= 1.0
+CORNER ?= tt
+
+corner_name = $(if $(filter tt typ,$(1)),typ,$(if $(filter ss slow,$(1)),slow,$(if $(filter ff fast,$(1)),fast,$(error unknown corner $(1)))))
+
+.PHONY: all setup rtl typ mc selftest startslow pytest test pex model datasheet clean
+
+all: setup rtl
+
+# SETUP
+build/.setup: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+setup: build/.setup
+
+# RTL
+build/selftest/selftest.vvp: rtl/selftest.sv
+	mkdir -p build/selftest
+	iverilog -g2012 -o $@ $<
+
+rtl: build/selftest/selftest.vvp
+
+# WHILE DESIGNING
+typ: setup rtl
+	$(SIGNOFF) sim $(CONFIG) typ reg step loop --corner typ
+
+mc: setup rtl
+	$(SIGNOFF) sim $(CONFIG) mc --corner slow --samples $(N) --seed $(SEED) --at vdd=$(VIN)
+
+selftest: setup rtl
+	$(SIGNOFF) sim $(CONFIG) selftest --corner $(call corner_name,$(CORNER))
+
+startslow: setup rtl
+	$(SIGNOFF) sim $(CONFIG) startslow --corner typ,slow,fast
+
+# CHECKS
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+test: setup rtl pytest
+	set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do $(SIGNOFF) run $$config; done
+
+# NOT BUILT YET
+pex model datasheet:
+	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,29 @@
+Bunlo ground current at 200 uA, junction and vertical PNP included
+.include $ROOT/circuits/bunlo_ldo.sp
+.include $ROOT/benches/fixture.inc
+xdut vin 0 vout ref vtest vwh vwl c0 c1 c2 c3 okh okl bunlo_ldo
+
+.param iload=200u
+Vsupply vsrc 0 {vdd}
+Rsupply vsrc vin 1
+Iload vout 0 {iload}
+
+* VERTICAL PNP ESTIMATE
+* The pass sources in NW over the substrate form a vertical PNP that the MOS model lacks.
+* The kit's pnp_05v5, scaled to the drawn source area, stands in for it with its base
+* following NW; its emitter current is drawn from vin, so it counts in the ground current
+* and errs high.
+* 32 pass sources of 3.48 um2 over the 11.56 um2 emitter
+.param pnp_mult=10
+Enw nwcopy 0 xdut.xcore.nw 0 1
+Xpnp 0 nwcopy vin sky130_fd_pr__pnp_05v5_W3p40L3p40 m={pnp_mult}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) i(vsupply) v(xdut.xcore.nw) v(vin)
+tran 0.2u 400u
+wrdata ignd_0.dat v(vout) i(vsupply) v(xdut.xcore.nw) v(vin)
+echo "POINT ignd 0 iload=200e-6 tstop=400e-6 tsettle=300e-6"
+.endc
+.end

@@ -1,0 +1,21 @@
+Bunlo VOUT and drive margin at 200 uA, one mismatch sample
+.include $ROOT/circuits/bunlo_ldo.sp
+.include $ROOT/benches/fixture.inc
+xdut vin 0 vout ref vtest vwh vwl c0 c1 c2 c3 okh okl bunlo_ldo
+
+* 200 uA settled, then the load ramps at 1 uA/us until VOUT leaves the window. A transient
+* ramp is used because a DC sweep can land on the bias's zero-current state.
+.param iload=200u
+Vsupply vsrc 0 {vdd}
+Rsupply vsrc vin 1
+Iload vout 0 pwl(0 {iload} 150u {iload} 750u {iload+600u})
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout)
+tran 0.2u 750u
+wrdata mc_0.dat v(vout)
+echo "POINT mc 0 iload=200e-6 tsettle=100e-6 tstop=150e-6 tramp=150e-6 rate=1 tend=750e-6"
+.endc
+.end

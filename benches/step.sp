@@ -1,0 +1,41 @@
+Bunlo load steps with 1 us edges
+.include $ROOT/circuits/bunlo_ldo.sp
+.include $ROOT/benches/fixture.inc
+xdut vin 0 vout ref vtest vwh vwl c0 c1 c2 c3 okh okl bunlo_ldo
+
+.param ifrom=10u ito=100u
+Vsupply vsrc 0 {vdd}
+Rsupply vsrc vin 1
+Iload vout 0 pwl(0 {ifrom} 100u {ifrom} 101u {ito})
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* 10 to 100 uA
+save v(vout)
+tran 0.05u 300u
+wrdata step_0.dat v(vout)
+echo "POINT step 0 ifrom=10e-6 ito=100e-6 tstep=100e-6 tstop=300e-6 tsettle=280e-6 vlow=0.855 vhigh=0.945"
+destroy all
+
+* release, 100 to 10 uA
+alterparam ifrom = 100u
+alterparam ito = 10u
+reset
+save v(vout)
+tran 0.05u 300u
+wrdata step_1.dat v(vout)
+echo "POINT step 1 ifrom=100e-6 ito=10e-6 tstep=100e-6 tstop=300e-6 tsettle=280e-6 vlow=0.855 vhigh=0.945"
+destroy all
+
+* release, 200 to 1 uA
+alterparam ifrom = 200u
+alterparam ito = 1u
+reset
+save v(vout)
+tran 0.05u 300u
+wrdata step_2.dat v(vout)
+echo "POINT step 2 ifrom=200e-6 ito=1e-6 tstep=100e-6 tstop=300e-6 tsettle=280e-6 vlow=0.855 vhigh=0.945"
+.endc
+.end

@@ -1,0 +1,19 @@
+Bunlo VOUT at typical, VIN 1.2 V, 100 uA
+.include $ROOT/circuits/bunlo_ldo.sp
+.include $ROOT/benches/fixture.inc
+xdut vin 0 vout ref vtest vwh vwl c0 c1 c2 c3 okh okl bunlo_ldo
+
+.param iload=100u
+Vsupply vsrc 0 {vdd}
+Rsupply vsrc vin 1
+Iload vout 0 {iload}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout)
+tran 0.2u 200u
+wrdata typ_0.dat v(vout)
+echo "POINT typ 0 iload=100e-6 tstop=200e-6 tsettle=150e-6"
+.endc
+.end

@@ -1,0 +1,318 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bunlo import measure
+from bunlo.wavefile import LogError, WaveError, read, read_points
+
+SETTLE_LIMIT = 0.1e-3 / 1e-6  # V/s, that is 0.1 mV/us
+RIPPLE_LIMIT = 1e-3  # V peak to peak about the fitted line over a settled window
+VOUT_LOW = 0.855  # V, lower edge of the output window
+PHASE_STEP_LIMIT = 90.0  # degrees between neighbouring loop-gain points
+PSRR_FREQUENCY = 1e3  # Hz, unless the POINT line gives fread
+
+WINDOW_KEYS = ("tsettle", "tstop")
+STEP_KEYS = ("tstep", "tsettle", "tstop", "vlow", "vhigh")
+READ_KEYS = ("tread", "tstop")
+RAMP_KEYS = ("iload", "tramp", "rate", "tend")
+
+
+class PointFailure(Exception):
+    pass
+
+
+class Run:
+    def __init__(self, bench, folder, count):
+        self.bench = bench
+        self.folder = Path(folder)
+        self.failures = []
+        try:
+            self.points = read_points(self.folder / "run.log", bench, count)
+        except LogError as error:
+            self.points = None
+            self.failures.append(f"{bench}: {error}")
+
+    def attempt(self, compute, *args):
+        """Result of compute, or None with the reason recorded."""
+        try:
+            return compute(self, *args)
+        except (PointFailure, ValueError) as failure:
+            message = f"{self.bench}: {failure}"
+            if failure.args and message not in self.failures:
+                self.failures.append(message)
+            return None
+
+    def point(self, k, keys=()):
+        if self.points is None:
+            raise PointFailure()
+        point = self.points[k]
+        if point.failures:
+            raise PointFailure(f"{describe(point)}: ngspice logged '{point.failures[0]}'")
+        missing = [key for key in keys if key not in point.keys]
+        if missing:
+            raise PointFailure(f"{describe(point)}: POINT line has no {' '.join(missing)}")
+        return point
+
+    def wave(self, point, name, vectors):
+        try:
+            wave = read(self.folder / name)
+        except WaveError as error:
+            raise PointFailure(f"{describe(point)}: {error}") from None
+        missing = [vector for vector in vectors if vector not in wave.vectors]
+        if missing:
+            raise PointFailure(f"{describe(point)}: {name} has no {' '.join(missing)}")
+        return wave
+
+    def tran(self, k, keys=WINDOW_KEYS, vectors=("v(vout)",), settle=True):
+        """Point k's transient, checked to have reached tstop and, if asked, settled."""
+        point = self.point(k, keys)
+        wave = self.wave(point, f"{self.bench}_{k}.dat", vectors)
+        time = wave.scale
+        tstop = point.keys["tstop"]
+        if wave.scale_name != "time":
+            raise PointFailure(f"{describe(point)}: {wave.path.name} is not a transient")
+        if np.any(np.diff(time) < 0):
+            raise PointFailure(f"{describe(point)}: {wave.path.name} runs backwards in time")
+        if time[-1] < tstop * (1 - 1e-6):
+            raise PointFailure(f"{describe(point)}: stopped at {time[-1]:.4g} s, before tstop {tstop:.4g} s")
+        if settle:
+            check_settled(point, wave, point.keys["tsettle"], tstop)
+        return point, wave
+
+    def ac(self, k, name, vectors):
+        point = self.point(k)
+        wave = self.wave(point, name, vectors)
+        if wave.scale_name != "frequency" or np.any(np.diff(wave.scale) <= 0) or wave.scale[0] <= 0:
+            raise PointFailure(f"{describe(point)}: {name} is not an AC sweep of rising frequency")
+        return point, wave
+
+
+def describe(point):
+    conditions = " ".join(f"{key}={point.keys[key]:g}" for key in ("vin", "iload") if key in point.keys)
+    return f"point {point.index}" + (f" ({conditions})" if conditions else "")
+
+
+def check_settled(point, wave, start, stop):
+    try:
+        drift = measure.slope(wave.scale, wave["v(vout)"], start, stop)
+        swing = measure.ripple(wave.scale, wave["v(vout)"], start, stop)
+    except ValueError as error:
+        raise PointFailure(f"{describe(point)}: {error}") from None
+    if not abs(drift) < SETTLE_LIMIT:
+        raise PointFailure(f"{describe(point)}: not settled, VOUT moves {drift * 1e-3:.3g} mV/us "
+                           f"from {start:.4g} to {stop:.4g} s (limit 0.1 mV/us)")
+
+    # an oscillation can average out of the slope, so its swing about the fitted line is bounded too
+    if not swing < RIPPLE_LIMIT:
+        raise PointFailure(f"{describe(point)}: not settled, VOUT swings {swing * 1e3:.3g} mV about its trend "
+                           f"from {start:.4g} to {stop:.4g} s (limit {RIPPLE_LIMIT * 1e3:g} mV)")
+
+
+def worst(values):
+    """Largest value, nan if any is nan."""
+    return float(np.max(np.array(values, dtype=float)))
+
+
+def figure(result, scale=1.0):
+    return float("nan") if result is None else result * scale
+
+
+# TRANSIENT WINDOWS
+
+def settled_vout(run, k):
+    point, wave = run.tran(k)
+    return measure.time_mean(wave.scale, wave["v(vout)"], point.keys["tsettle"], point.keys["tstop"])
+
+
+def supply_current(run, keys=WINDOW_KEYS):
+    """Current drawn from VIN, averaged over the settled window."""
+    point, wave = run.tran(0, keys)
+    currents = [name for name in wave.vectors if name.startswith("i(")]
+    if len(currents) != 1:
+        raise PointFailure(f"{describe(point)}: {wave.path.name} holds {len(currents)} branch currents, "
+                           "1 expected (the VIN supply)")
+    # ngspice counts branch current into the positive node, so a supply that delivers reads negative
+    drawn = -wave[currents[0]]
+    return point, measure.time_mean(wave.scale, drawn, point.keys["tsettle"], point.keys["tstop"])
+
+
+def vout_read(run, k):
+    point, wave = run.tran(k, READ_KEYS, settle=False)
+    if not wave.scale[0] <= point.keys["tread"] <= wave.scale[-1]:
+        raise PointFailure(f"{describe(point)}: tread {point.keys['tread']:.4g} s outside the run")
+    return measure.value_at(wave.scale, wave["v(vout)"], point.keys["tread"])
+
+
+# BENCHES
+
+def typ(run):
+    return {"vout_v": figure(run.attempt(settled_vout, 0))}
+
+
+def reg(run):
+    means = [figure(run.attempt(settled_vout, k)) for k in range(20)]
+    return {"vout_min_v": float(np.min(means)), "vout_max_v": float(np.max(means))}
+
+
+def drive(run):
+    """Load current at which VOUT first falls to the window's lower edge on the load ramp."""
+    point, wave = run.tran(0, WINDOW_KEYS + RAMP_KEYS)
+    keys = point.keys
+    if wave.scale[-1] < keys["tend"] * (1 - 1e-6):
+        raise PointFailure(f"{describe(point)}: stopped at {wave.scale[-1]:.4g} s, before tend {keys['tend']:.4g} s")
+    ramp = wave.scale >= keys["tramp"]
+    load = keys["iload"] + keys["rate"] * (wave.scale[ramp] - keys["tramp"])
+    current = measure.first_fall(load, wave["v(vout)"][ramp], VOUT_LOW)
+    if np.isnan(current):
+        raise PointFailure(f"{describe(point)}: VOUT stays above {VOUT_LOW} V up to {load[-1] * 1e6:.4g} uA, "
+                           "the end of the ramp")
+    return current, current / keys["iload"]
+
+
+def mc(run):
+    current, margin = run.attempt(drive) or (None, None)
+    return {"vout_v": figure(run.attempt(settled_vout, 0)),
+            "drive_ua": figure(current, 1e6),
+            "drive_margin": figure(margin)}
+
+
+def quiescent_current(run):
+    return supply_current(run)[1]
+
+
+def iq(run):
+    return {"iq_ua": figure(run.attempt(quiescent_current), 1e6)}
+
+
+def ground_current(run):
+    point, drawn = supply_current(run, WINDOW_KEYS + ("iload",))
+    return drawn - point.keys["iload"]
+
+
+def ignd(run):
+    return {"ignd_ua": figure(run.attempt(ground_current), 1e6)}
+
+
+def step_response(run, k):
+    point, wave = run.tran(k, STEP_KEYS)
+    keys = point.keys
+    time, vout = wave.scale, wave["v(vout)"]
+
+    # the level before the edge is taken over a window as long as the final one, unless tpre opens it
+    tpre = keys.get("tpre", keys["tstep"] - (keys["tstop"] - keys["tsettle"]))
+    check_settled(point, wave, tpre, keys["tstep"])
+    before = measure.time_mean(time, vout, tpre, keys["tstep"])
+    response = {"undershoot": measure.undershoot(time, vout, keys["tstep"], before),
+                "overshoot": measure.overshoot(time, vout, keys["tstep"], before)}
+    if k > 0:
+        response["reentry"] = measure.reentry_time(time, vout, keys["tstep"], keys["vlow"], keys["vhigh"])
+        if np.isnan(response["reentry"]):
+            raise PointFailure(f"{describe(point)}: VOUT ends outside {keys['vlow']:g} to {keys['vhigh']:g} V")
+    return response
+
+
+def step(run):
+    responses = [run.attempt(step_response, k) or {} for k in range(3)]
+    return {"undershoot_mv": figure(responses[0].get("undershoot"), 1e3),
+            "overshoot_mv": worst([figure(r.get("overshoot"), 1e3) for r in responses[1:]]),
+            "reentry_us": worst([figure(r.get("reentry"), 1e6) for r in responses[1:]])}
+
+
+def loop_gain(run):
+    point, voltage_run = run.ac(0, "loop_0_v.dat", ("v(x)", "i(vprobe)"))
+    point, current_run = run.ac(0, "loop_0_i.dat", ("v(x)", "i(vprobe)"))
+    freq = voltage_run.scale
+    if len(current_run.scale) != len(freq) or not np.allclose(current_run.scale, freq, rtol=1e-9):
+        raise PointFailure(f"{describe(point)}: the two probe runs have different frequencies")
+    if np.array_equal(voltage_run["v(x)"], current_run["v(x)"]):
+        raise PointFailure(f"{describe(point)}: the two probe runs are the same, so the sources were not swapped")
+    gain = measure.tian_loop_gain(voltage_run["v(x)"], voltage_run["i(vprobe)"],
+                                  current_run["v(x)"], current_run["i(vprobe)"])
+    if not np.all(np.isfinite(gain)):
+        raise PointFailure(f"{describe(point)}: loop gain not finite")
+
+    # unwrapping cannot tell a fast phase swing from a wrap once a step nears 180 degrees
+    step = np.abs(np.diff(measure.phase_deg(gain)))
+    if step.max() > PHASE_STEP_LIMIT:
+        k = int(step.argmax())
+        raise PointFailure(f"{describe(point)}: phase moves {step[k]:.0f} degrees between {freq[k]:.3g} and "
+                           f"{freq[k + 1]:.3g} Hz, too coarse a sweep to follow")
+    ugf = measure.unity_gain_frequency(freq, gain)
+    if np.isnan(ugf):
+        magnitude = np.abs(gain)
+        raise PointFailure(f"{describe(point)}: |T| never falls through 1 from {freq[0]:.3g} to "
+                           f"{freq[-1]:.3g} Hz (|T| from {magnitude.min():.3g} to {magnitude.max():.3g})")
+    return {"pm_deg": measure.phase_margin(freq, gain),
+            "ugf_khz": ugf * 1e-3,
+            "gain_margin_db": measure.gain_margin_db(freq, gain)}
+
+
+def loop(run):
+    return run.attempt(loop_gain) or dict.fromkeys(("pm_deg", "ugf_khz", "gain_margin_db"), float("nan"))
+
+
+def startup(run):
+    return {"vout_v": figure(run.attempt(vout_read, 0))}
+
+
+def supply_rejection(run):
+    point, wave = run.ac(0, "psrr_0.dat", ("v(vout)", "v(vin)"))
+    freq = wave.scale
+    fread = point.keys.get("fread", PSRR_FREQUENCY)
+    if not freq[0] <= fread <= freq[-1]:
+        raise PointFailure(f"{describe(point)}: sweep {freq[0]:.3g} to {freq[-1]:.3g} Hz misses {fread:g} Hz")
+    return measure.psrr_db(freq, wave["v(vout)"], wave["v(vin)"], fread)
+
+
+def psrr(run):
+    return {"psrr_db": figure(run.attempt(supply_rejection))}
+
+
+BENCHES = {
+    "typ": (1, typ),
+    "reg": (20, reg),
+    "mc": (1, mc),
+    "iq": (1, iq),
+    "ignd": (1, ignd),
+    "step": (3, step),
+    "loop": (1, loop),
+    "startup": (1, startup),
+    "startslow": (1, startup),
+    "psrr": (1, psrr),
+}
+
+
+# COMMAND
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m bunlo.post",
+                                     description="Print a bench's figures from its run folder.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", help="run folder, in place of $SIGNOFF_DIR")
+    args = parser.parse_args(argv)
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        parser.error("no run folder: give --dir or set SIGNOFF_DIR")
+
+    count, figures_of = BENCHES[args.bench]
+    run = Run(args.bench, folder, count)
+    figures = figures_of(run)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    missed = [name for name, value in figures.items() if not np.isfinite(value)]
+    if not missed and not run.failures:
+        return 0
+    for message in run.failures:
+        print(message, file=sys.stderr)
+    # signoff quotes the last line, so it carries the first cause
+    cause = run.failures[0] if run.failures else f"{args.bench}: no cause recorded"
+    print(f"{', '.join(missed) or 'no figure'} printed as nan; {cause}", file=sys.stderr)
+    return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,95 @@
+.subckt bunlo_core VIN VOUT VSS G DRV ISNS IBN
+
+* PASS ARRAY
+* 14 units of 12/0.18 (168 um). At ss, 0 C, VIN 1.0 V and 0.1 V drop the gate alone gives
+* about 140 uA, and forward bias toward the clamp supplies the rest and at least 400 uA.
+* L is 0.18 rather than 0.15 because at ff, 70 C the shorter unit leaks 70 times more at
+* zero Vsg, which would hold VOUT above the window at 1 uA.
+xpass1 VOUT G VIN NW sky130_fd_pr__pfet_01v8 w=12 l=0.18 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xpass2 VOUT G VIN NW sky130_fd_pr__pfet_01v8 w=12 l=0.18 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xpass3 VOUT G VIN NW sky130_fd_pr__pfet_01v8 w=12 l=0.18 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xpass4 VOUT G VIN NW sky130_fd_pr__pfet_01v8 w=12 l=0.18 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xpass5 VOUT G VIN NW sky130_fd_pr__pfet_01v8 w=12 l=0.18 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xpass6 VOUT G VIN NW sky130_fd_pr__pfet_01v8 w=12 l=0.18 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xpass7 VOUT G VIN NW sky130_fd_pr__pfet_01v8 w=12 l=0.18 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xpass8 VOUT G VIN NW sky130_fd_pr__pfet_01v8 w=12 l=0.18 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xpass9 VOUT G VIN NW sky130_fd_pr__pfet_01v8 w=12 l=0.18 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xpass10 VOUT G VIN NW sky130_fd_pr__pfet_01v8 w=12 l=0.18 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xpass11 VOUT G VIN NW sky130_fd_pr__pfet_01v8 w=12 l=0.18 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xpass12 VOUT G VIN NW sky130_fd_pr__pfet_01v8 w=12 l=0.18 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xpass13 VOUT G VIN NW sky130_fd_pr__pfet_01v8 w=12 l=0.18 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xpass14 VOUT G VIN NW sky130_fd_pr__pfet_01v8 w=12 l=0.18 as=3.48 ad=3.48 ps=24.58 pd=24.58
+
+* DRIVE REPLICA AND SENSE COPY
+* Both sit in their own VIN well and stack minimum-length units, so their threshold tracks the
+* array while the gate area stays above 10 um2 for matching. The replica is 20 in series
+* (1/750 of the array), the sense copy 4 in series (1/192), feeding the OTA tail.
+xreplica1 G G R1 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xreplica2 R1 G R2 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xreplica3 R2 G R3 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xreplica4 R3 G R4 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xreplica5 R4 G R5 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xreplica6 R5 G R6 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xreplica7 R6 G R7 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xreplica8 R7 G R8 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xreplica9 R8 G R9 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xreplica10 R9 G R10 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xreplica11 R10 G R11 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xreplica12 R11 G R12 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xreplica13 R12 G R13 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xreplica14 R13 G R14 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xreplica15 R14 G R15 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xreplica16 R15 G R16 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xreplica17 R16 G R17 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xreplica18 R17 G R18 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xreplica19 R18 G R19 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xreplica20 R19 G VIN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xsense1 ISNS G S1 VIN sky130_fd_pr__pfet_01v8 w=3.5 l=0.18 as=1.02 ad=1.02 ps=7.58 pd=7.58
+xsense2 S1 G S2 VIN sky130_fd_pr__pfet_01v8 w=3.5 l=0.18 as=1.02 ad=1.02 ps=7.58 pd=7.58
+xsense3 S2 G S3 VIN sky130_fd_pr__pfet_01v8 w=3.5 l=0.18 as=1.02 ad=1.02 ps=7.58 pd=7.58
+xsense4 S3 G VIN VIN sky130_fd_pr__pfet_01v8 w=3.5 l=0.18 as=1.02 ad=1.02 ps=7.58 pd=7.58
+
+* WELL PULL-UP
+* 20 nA from IBN holds NW at VIN while the pull-down is idle
+xpullref VBU IBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xpulldiode VBU VBU VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpullup NW VBU VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* WELL PULL-DOWN
+* An uncapped 1/8 copy of the gate driver is compared with 1.2 times 1/8 of the driver cap.
+* Only the excess, which exists once the driver is at its cap, is mirrored onto NW, so the well
+* stays at VIN over the whole gate-drive range.
+xwellcopy WP DRV SW VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xwellres SW VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=182
+xwelldiode WP WP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xwellmirror WE WP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xwellref WE IBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.9 l=4 as=0.26 ad=0.26 ps=2.38 pd=2.38
+xwellexcess WE WE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* The pull-down passes through a PMOS gated by G, so the well moves only while the gate is
+* near its floor. Without it a short DRV excursion at light load pumps NW down faster than
+* the pull-up restores it, and the loop falls into a slow relaxation cycle.
+xwellgate ND G NW NW sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xwelldown ND WE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* DIODE-REPLICA CLAMP
+* One pass unit with every terminal but its well on VIN matches the array junctions in area and
+* perimeter. NA sinks 13 nA and the reference diode sources 4 nA, so the junction carries 9 nA
+* and the array's 14 source junctions 7 times that at the clamp.
+xjunction VIN VIN VIN NA sky130_fd_pr__pfet_01v8 w=12 l=0.18 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xclampsink NA IBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xclampfeed VB VBU VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xclampref VB VB NA VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=4 as=0.87 ad=0.87 ps=7.58 pd=7.58
+* follower from VIN, ten times the reference diode: it takes over the pull-down current before
+* NW falls below NA
+xclamp VIN VB NW VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=4 as=8.7 ad=8.7 ps=60.58 pd=60.58
+
+* WELL PATH COMPENSATION
+xcwell NW VIN sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+
+* WIRE AND WELL LOADS
+cwg G VSS 50f
+cwnw NW VSS 300f
+cwout VOUT VSS 100f
+cwsns ISNS VSS 10f
+
+.ends bunlo_core

@@ -1,0 +1,105 @@
+.subckt bunlo_ota VIN VSS REF FB DRV G VOUT ISNS IBN
+
+* BIAS CORE
+* beta multiplier, 50 nA a branch; IBN is the gate line of the NMOS unit (1/4) and is shared
+* with the core
+xbiasp1 IBN VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbiasn1 IBN IBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbiasp2 VBP VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbiasn2 VBP IBN RB VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xbiasres RB VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=190
+
+* START-UP
+* SU is pulled up by two long always-on devices and pulled down by the running bias, so the
+* kick acts from the zero-current state at any static VIN and any VOUT. The sink is four units
+* so that it beats the pull-up (under 0.1 uA at ff, 1.5 V) at every corner.
+xstartpull1 SU VSS SP VIN sky130_fd_pr__pfet_01v8 w=0.42 l=10 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xstartpull2 SP VSS VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=10 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xstartsink SU IBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xstartkick VBP SU VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* ERROR AMPLIFIER
+* base tail 0.5 uA; the sense copy adds about pass current / 200 through the strap
+xtail TAIL VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xstrap ISNS TAIL sky130_fd_pr__res_generic_po w=0.33 l=1
+* lvt pair at 100 um2 a device, NMOS mirror at 50 um2
+xinref X REF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=20 l=5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xinfb DRV FB TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=20 l=5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xmirror X X VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xmirrorout DRV X VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+
+* GATE DRIVER
+* Cap of 0.6 uA (12 units). The source resistor drops about 3 nUt at the cap.
+xdriver G DRV SD VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xdegen SD SC VSS sky130_fd_pr__res_xhigh_po w=0.35 l=23
+xcap SC IBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=4 as=3.48 ad=3.48 ps=24.58 pd=24.58
+
+* MILLER COMPENSATION
+xcc CZ G sky130_fd_pr__cap_mim_m3_1 w=141 l=141
+xrz VOUT CZ VSS sky130_fd_pr__res_xhigh_po w=0.35 l=4
+
+* TRANSIENT BOOSTER
+* The standing current is a quarter of the driver current, from a degenerated copy of the
+* driver, so the drive replica supplies it at every load and nothing at G depends on the
+* difference of two unrelated currents. The gate bias device is 1/76 of the booster, so SB
+* sits near 0.1 V and the sink stays saturated.
+xboostsink SB DRV SBD VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xboostdegen SBD VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=91
+xboostbias VBB VBB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xboostfeed VBB VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xboost G VBB SB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcboost VOUT SB sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* RELEASE PATH
+* A small comparator on REF and FB with its own 27 nA tail. Its mirror passes 0.7 of the REF-side
+* current, so P falls once VOUT is about 40 mV above target and Q rises.
+xreltail RT VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xrelref RX REF RT RT sky130_fd_pr__pfet_01v8_lvt w=10 l=5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xrelfb P FB RT RT sky130_fd_pr__pfet_01v8_lvt w=10 l=5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xreldiode RX RX VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xrelmirror P RX VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=5 as=1.02 ad=1.02 ps=7.58 pd=7.58
+xrelinv Q P VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrelload Q VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* While Q is high, G is pulled up by 100 times a G-gated copy of the drive replica (24 of its
+* units in series), that is by about 1/9 of the pass current. The pull-up fades as the pass
+* turns off, so G stops near the light-load level instead of at VIN, which would leave the
+* driver a long slew back and start a relaxation cycle.
+xrelsense1 RS G RS1 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xrelsense2 RS1 G RS2 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xrelsense3 RS2 G RS3 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xrelsense4 RS3 G RS4 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xrelsense5 RS4 G RS5 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xrelsense6 RS5 G RS6 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xrelsense7 RS6 G RS7 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xrelsense8 RS7 G RS8 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xrelsense9 RS8 G RS9 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xrelsense10 RS9 G RS10 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xrelsense11 RS10 G RS11 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xrelsense12 RS11 G RS12 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xrelsense13 RS12 G RS13 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xrelsense14 RS13 G RS14 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xrelsense15 RS14 G RS15 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xrelsense16 RS15 G RS16 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xrelsense17 RS16 G RS17 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xrelsense18 RS17 G RS18 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xrelsense19 RS18 G RS19 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xrelsense20 RS19 G RS20 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xrelsense21 RS20 G RS21 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xrelsense22 RS21 G RS22 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xrelsense23 RS22 G RS23 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xrelsense24 RS23 G VIN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
+xrelsdiode RS RS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrelsmirror RM RS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xrelswitch PU Q RM VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xrelpdiode PU PU VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrelpull G PU VIN VIN sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=41.58 pd=41.58
+* holds G at VIN until the bias runs, so VIN ramps with the pass array off
+xrelstart PU SU VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* WIRE LOADS
+cwdrv DRV VSS 10f
+cwtail TAIL VSS 10f
+cwbias VBP VSS 5f
+cwibn IBN VSS 20f
+
+.ends bunlo_ota

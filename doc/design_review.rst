@@ -1,0 +1,80 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the requirements and the
+plan. They worked concrete cases by hand from the kit's model files and ran no simulation. The
+plan was fixed before the first circuit was written, and no requirement was eased. A second
+reading of the plan, also by hand, added the cases R1 to R3.
+
+Each finding below names the bench or test that covers it. Rows are the specification's unless
+marked as our own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR0
+     - serious
+     - A five-transistor OTA output tops out near 0.6 to 0.7 V. At VIN 1.5 V, fast, 1 uA the
+       pass array then sees a Vsg of 0.8 V or more and carries hundreds of microamps.
+     - Current-mode gate driver. An NMOS transconductor drives G, loaded by a diode-connected
+       1/N replica in its own VIN well.
+     - reg bench, fast corner, VIN 1.5 V and 1 uA point (vout_max row)
+   * - DR1
+     - serious
+     - With a 20 um² lvt pair, a 0.35 um divider and a small mirror, sigma at VOUT is about
+       12 mV and the mean less 3 sigma falls to 0.845 V.
+     - Pair devices at least 100 um², mirror at least 50 um² in strong inversion, divider units
+       at least 1 um wide. A MIM across the top divider leg cancels the FB-node pole.
+     - mc bench, vout_mc row (30 samples, slow); loop bench with the FB pole inside
+   * - DR2
+     - serious
+     - With Cc alone the output pole limits the crossover, and a 45 degree loop gives about
+       280 mV of undershoot for the 10 to 100 uA step.
+     - Linear crossover below 0.7 of the output pole; a transient booster carries the step.
+       The model carries the booster too.
+     - step bench, undershoot row at every corner; model row (not built yet)
+   * - DR3
+     - serious
+     - At 200 uA, slow, 1.0 V the driver sits at its cap and the loop runs through the well.
+       Cc does not act there, and the margin is about -28 degrees.
+     - The well path is compensated on its own, with its crossover below a third of the lower
+       of the DRV and VOUT poles.
+     - loop bench, pm row at 200 uA on every corner; loop bench outside CI at 100 and 150 uA,
+       slow
+   * - DR4
+     - serious
+     - At 200 uA, fast, the crossover lands next to the DRV pole and leaves about 20 degrees.
+     - Driver source degeneration of about 3 nUt at its cap, N near 400, the saved current
+       spent on the adaptive tail. Pole table at 1, 10 and 200 uA.
+     - loop bench, pm row at 1 and 200 uA on every corner; pole table in the regulator notes
+   * - DR5
+     - serious
+     - Small replica, cap and clamp devices scale the available drive by about half at
+       3 sigma, and a sample short of drive collapses well below 0.85 V.
+     - At least 400 uA available at ss, 0 C, 1.0 V; those devices at least 10 um² each.
+     - mc bench prints drive_ua and drive_margin for every sample; own row drive
+   * - DR6
+     - moderate
+     - A sink unit made from VTEST spreads 2 to 2.5 over the corners, so 150 uA at slow becomes
+       up to 375 uA at fast.
+     - Unit current from REF across a kit resistor through a follower on VTEST.
+     - selftest bench prints sink_fs_ua; own rows sink_full_scale_slow and _fast
+   * - DR7
+     - moderate
+     - Synchroniser plus 4 settling clocks a code gives 119 clocks to PASS, over 100.
+     - OKH and OKL synchronised continuously, sampled at the end of a 5-clock slot, 30 us or
+       more after the code changed. 87 clocks.
+     - selftest_clocks row; selftest bench prints VOUT 30 us after the 0 to 1 and 7 to 8 steps
+   * - DR8
+     - moderate
+     - A reg point that fails to converge keeps the previous point's measure in ngspice, so the
+       worst point can go unmeasured.
+     - Every point a fresh run that reached its stop time and settled. The measurement fails on
+       nan, a missing point or a garbled log.
+     - pytest cases of the measurement package, with a forced aborted point

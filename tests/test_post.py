@@ -1,0 +1,405 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from bunlo import post
+from cases.synthetic import point_line, pulse_wave, run_deck, settling, write_log, write_wave
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def figures_of(bench, folder, capsys):
+    code = post.main([bench, "--dir", str(folder)])
+    captured = capsys.readouterr()
+    figures = {}
+    for line in captured.out.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return code, figures, captured.err
+
+
+def tran_folder(folder, bench, levels, tstop=3e-4, tsettle=2.5e-4, drift=0.0):
+    """One settled transient a point, VOUT ending at each level."""
+    lines = []
+    for k, level in enumerate(levels):
+        time, vout = settling(level, tstop)
+        write_wave(folder / f"{bench}_{k}.dat", "time", time, {"v(vout)": vout + drift * time})
+        lines.append(point_line(bench, k, tstop=tstop, tsettle=tsettle))
+    write_log(folder, lines)
+    return folder
+
+
+def reg_levels(low_at, high_at):
+    levels = [0.90 + 0.001 * k for k in range(20)]
+    levels[low_at], levels[high_at] = 0.87, 0.93
+    return levels
+
+
+# TYP AND REG
+
+def test_typ_settled_mean(tmp_path, capsys):
+    code, figures, _ = figures_of("typ", tran_folder(tmp_path, "typ", [0.9]), capsys)
+    # a mean over the whole run would read 6 mV low, from the rise at the start
+    assert code == 0 and figures["vout_v"] == pytest.approx(0.9, abs=1e-5)
+
+
+def test_typ_drifting_fails(tmp_path, capsys):
+    code, figures, err = figures_of("typ", tran_folder(tmp_path, "typ", [0.9], drift=200.0), capsys)
+    assert code == 1 and np.isnan(figures["vout_v"])
+    assert "not settled, VOUT moves 0.2 mV/us" in err
+
+
+def test_typ_oscillating_fails(tmp_path, capsys):
+    # no net drift, 40 mV peak to peak
+    time = np.linspace(0, 3e-4, 30001)
+    write_wave(tmp_path / "typ_0.dat", "time", time, {"v(vout)": 0.9 + 0.02 * np.sin(2 * np.pi * 1e6 * time)})
+    write_log(tmp_path, [point_line("typ", 0, tstop=3e-4, tsettle=2.5e-4)])
+    code, figures, err = figures_of("typ", tmp_path, capsys)
+    assert code == 1 and np.isnan(figures["vout_v"])
+    assert re.search(r"VOUT swings 4\d\.\d mV about its trend", err)
+
+
+@pytest.mark.parametrize("low_at, high_at", [(0, 19), (19, 0)])
+def test_reg_picks_extremes_in_either_order(tmp_path, capsys, low_at, high_at):
+    code, figures, _ = figures_of("reg", tran_folder(tmp_path, "reg", reg_levels(low_at, high_at)), capsys)
+    assert code == 0
+    assert figures["vout_min_v"] == pytest.approx(0.87, abs=1e-5)
+    assert figures["vout_max_v"] == pytest.approx(0.93, abs=1e-5)
+
+
+def test_reg_from_ngspice(tmp_path, capsys):
+    code, figures, _ = figures_of("reg", run_deck("reg_rc.sp", tmp_path), capsys)
+    assert code == 0
+    # VOUT = 0.8 VIN - 1.6 kOhm ILOAD
+    assert figures["vout_min_v"] == pytest.approx(0.8 * 1.0 - 1.6e3 * 2e-4, abs=1e-6)
+    assert figures["vout_max_v"] == pytest.approx(0.8 * 1.5 - 1.6e3 * 1e-6, abs=1e-6)
+
+
+def test_reg_aborted_point_fails(tmp_path, capsys):
+    folder = run_deck("reg_rc.sp", tmp_path, {"let abort_point = -1": "let abort_point = 7"})
+    code, figures, err = figures_of("reg", folder, capsys)
+    assert code == 1
+    assert np.isnan(figures["vout_min_v"]) and np.isnan(figures["vout_max_v"])
+    assert "point 7 (vin=1.1 iload=5e-05): ngspice logged" in err
+    assert set(re.findall(r"point (\d+)", err)) == {"7"}
+
+
+def test_reg_aborted_point_fails_on_its_file_alone(tmp_path, capsys):
+    folder = run_deck("reg_rc.sp", tmp_path, {"let abort_point = -1": "let abort_point = 7"})
+    log = folder / "run.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(True) if "POINT" in line))
+    code, figures, err = figures_of("reg", folder, capsys)
+    assert code == 1 and np.isnan(figures["vout_min_v"])
+    assert re.search(r"point 7 \(vin=1.1 iload=5e-05\): stopped at 5\.\d+e-06 s, before tstop 3e-05 s", err)
+
+
+def test_reg_missing_and_garbled_points_fail(tmp_path, capsys):
+    folder = tran_folder(tmp_path, "reg", reg_levels(3, 4))
+    (folder / "reg_5.dat").unlink()
+    text = (folder / "reg_11.dat").read_text()
+    (folder / "reg_11.dat").write_text(text[: text.index("\n", len(text) // 2) + 7])
+    code, figures, err = figures_of("reg", folder, capsys)
+    assert code == 1 and np.isnan(figures["vout_min_v"]) and np.isnan(figures["vout_max_v"])
+    assert "point 5: reg_5.dat: missing" in err
+    assert "point 11: reg_11.dat: cut short" in err
+
+
+def test_reg_short_log_fails(tmp_path, capsys):
+    folder = tran_folder(tmp_path, "reg", reg_levels(3, 4))
+    log = folder / "run.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(True) if " 19 " not in line))
+    code, figures, err = figures_of("reg", folder, capsys)
+    assert code == 1 and np.isnan(figures["vout_min_v"])
+    assert "19 POINT lines for reg, 20 needed (missing 19)" in err
+
+
+def test_point_without_tsettle_fails(tmp_path, capsys):
+    folder = tran_folder(tmp_path, "typ", [0.9])
+    write_log(folder, [point_line("typ", 0, tstop=3e-4)])
+    code, _, err = figures_of("typ", folder, capsys)
+    assert code == 1 and "POINT line has no tsettle" in err
+
+
+# CURRENTS AND DRIVE
+
+@pytest.fixture(scope="module")
+def supply_runs(tmp_path_factory):
+    return {bench: run_deck("supply_rc.sp", tmp_path_factory.mktemp(bench), {"set bench = iq": f"set bench = {bench}"})
+            for bench in ("iq", "ignd")}
+
+
+def test_iq_from_ngspice(supply_runs, capsys):
+    # VIN 1.2 V through 1 kOhm to VOUT = 1.071 V
+    code, figures, _ = figures_of("iq", supply_runs["iq"], capsys)
+    assert code == 0 and figures["iq_ua"] == pytest.approx(129.0, abs=1e-3)
+
+
+def test_ignd_from_ngspice(supply_runs, capsys):
+    code, figures, _ = figures_of("ignd", supply_runs["ignd"], capsys)
+    assert code == 0 and figures["ignd_ua"] == pytest.approx(129.0 - 10.0, abs=1e-3)
+
+
+def test_ignd_without_iload_fails(supply_runs, tmp_path, capsys):
+    for name in ("ignd_0.dat",):
+        (tmp_path / name).write_bytes((supply_runs["ignd"] / name).read_bytes())
+    write_log(tmp_path, [point_line("ignd", 0, tstop=2e-4, tsettle=1e-4)])
+    code, figures, err = figures_of("ignd", tmp_path, capsys)
+    assert code == 1 and np.isnan(figures["ignd_ua"]) and "no iload" in err
+
+
+def test_iq_supply_absorbing_reads_negative(tmp_path, capsys):
+    time, vout = settling(0.9, 3e-4)
+    write_wave(tmp_path / "iq_0.dat", "time", time, {"v(vout)": vout, "i(vsupply)": np.full(time.size, 1.5e-6)})
+    write_log(tmp_path, [point_line("iq", 0, tstop=3e-4, tsettle=2.5e-4)])
+    code, figures, _ = figures_of("iq", tmp_path, capsys)
+    assert code == 0 and figures["iq_ua"] == pytest.approx(-1.5)
+
+
+def test_iq_with_two_currents_fails(tmp_path, capsys):
+    time, vout = settling(0.9, 3e-4)
+    current = np.full(time.size, -1.5e-6)
+    write_wave(tmp_path / "iq_0.dat", "time", time, {"v(vout)": vout, "i(vsupply)": current, "i(vtest)": current})
+    write_log(tmp_path, [point_line("iq", 0, tstop=3e-4, tsettle=2.5e-4)])
+    code, figures, err = figures_of("iq", tmp_path, capsys)
+    assert code == 1 and np.isnan(figures["iq_ua"]) and "2 branch currents" in err
+
+
+@pytest.fixture(scope="module")
+def drive_run(tmp_path_factory):
+    return run_deck("drive_rc.sp", tmp_path_factory.mktemp("drive"))
+
+
+def ramp_folder(folder, vout_of_load, tend=7.5e-4):
+    """A settled 10 uA point, then a 1 uA/us load ramp from 150 us, VOUT a function of load."""
+    time = np.linspace(0.0, tend, 7501)
+    load = 1e-5 + np.clip(time - 1.5e-4, 0.0, None)
+    write_wave(folder / "mc_0.dat", "time", time, {"v(vout)": vout_of_load(load)})
+    write_log(folder, [point_line("mc", 0, iload=1e-5, tsettle=1e-4, tstop=1.5e-4, tramp=1.5e-4, rate=1,
+                                  tend=tend)])
+    return folder
+
+
+def test_mc_from_ngspice(drive_run, capsys):
+    # VOUT = 1.08 V - 900 Ohm ILOAD reaches 0.855 V at 250 uA, 25 times the 10 uA point
+    code, figures, _ = figures_of("mc", drive_run, capsys)
+    assert code == 0
+    assert figures["vout_v"] == pytest.approx(1.071, abs=1e-5)
+    assert figures["drive_ua"] == pytest.approx(250.0, abs=0.5)
+    assert figures["drive_margin"] == pytest.approx(25.0, abs=0.05)
+
+
+def test_mc_drive_beyond_ramp_fails(tmp_path, capsys):
+    code, figures, err = figures_of("mc", ramp_folder(tmp_path, lambda load: 1.08 - 100 * load), capsys)
+    assert code == 1
+    assert figures["vout_v"] == pytest.approx(1.079, abs=1e-5)
+    assert np.isnan(figures["drive_ua"]) and np.isnan(figures["drive_margin"])
+    assert "stays above 0.855 V up to 610 uA" in err
+
+
+def test_mc_ramp_cut_short_fails(tmp_path, capsys):
+    folder = ramp_folder(tmp_path, lambda load: 1.08 - 900 * load)
+    write_log(folder, [point_line("mc", 0, iload=1e-5, tsettle=1e-4, tstop=1.5e-4, tramp=1.5e-4, rate=1,
+                                  tend=9e-4)])
+    code, figures, err = figures_of("mc", folder, capsys)
+    assert code == 1 and np.isnan(figures["drive_ua"]) and "before tend" in err
+
+
+def test_mc_collapse_past_the_drive_limit(tmp_path, capsys):
+    # VOUT collapses below ground past 300 uA and wanders there, after the figure is taken
+    def vout(load):
+        return np.where(load <= 3e-4, 1.08 - 900 * load, -0.6 + 0.2 * np.sin(load * 1e5))
+    code, figures, _ = figures_of("mc", ramp_folder(tmp_path, vout), capsys)
+    assert code == 0 and figures["drive_ua"] == pytest.approx(250.0, abs=0.2)
+
+
+
+# LOAD STEP
+
+STEP = {"tpre": 1e-5, "tstep": 2e-5, "tsettle": 8e-5, "tstop": 1e-4, "vlow": 0.855, "vhigh": 0.945}
+
+
+def step_folder(folder, peaks, keys=STEP):
+    lines = []
+    for k, peak in enumerate(peaks):
+        time, vout = pulse_wave(0.9, peak, STEP["tstep"], STEP["tstop"])
+        write_wave(folder / f"step_{k}.dat", "time", time, {"v(vout)": vout})
+        lines.append(point_line("step", k, **keys))
+    write_log(folder, lines)
+    return folder
+
+
+def reentry_us(peak):
+    # linear fall from the peak 1 us after the edge back to 0.9 V over 4 us
+    return 1.0 + 4.0 * (peak - 0.945) / (peak - 0.9)
+
+
+@pytest.mark.parametrize("peaks", [(0.75, 0.96, 0.99), (0.75, 0.99, 0.96)])
+def test_step_takes_worst_release_in_either_order(tmp_path, capsys, peaks):
+    code, figures, _ = figures_of("step", step_folder(tmp_path, peaks), capsys)
+    assert code == 0
+    assert figures["undershoot_mv"] == pytest.approx(150.0, abs=1e-3)
+    assert figures["overshoot_mv"] == pytest.approx(90.0, abs=1e-3)
+    assert figures["reentry_us"] == pytest.approx(reentry_us(0.99), abs=1e-4)
+
+
+def test_step_level_before_edge_without_tpre(tmp_path, capsys):
+    keys = {key: value for key, value in STEP.items() if key != "tpre"} | {"tsettle": 9e-5}
+    folder = step_folder(tmp_path, (0.75, 0.96, 0.99), keys)
+    # the final window is 10 us long, so the level is taken from 10 to 20 us, after this 5 mV offset
+    time, vout = pulse_wave(0.9, 0.75, STEP["tstep"], STEP["tstop"])
+    write_wave(folder / "step_0.dat", "time", time, {"v(vout)": vout + np.where(time < 5e-6, 0.005, 0.0)})
+    code, figures, _ = figures_of("step", folder, capsys)
+    assert code == 0 and figures["undershoot_mv"] == pytest.approx(150.0, abs=1e-3)
+
+
+def test_step_release_ending_outside_fails(tmp_path, capsys):
+    folder = step_folder(tmp_path, (0.75, 0.96, 0.99))
+    time, vout = settling(0.95, STEP["tstop"], start=0.9)
+    write_wave(folder / "step_2.dat", "time", time, {"v(vout)": np.where(time < STEP["tstep"], 0.9, vout)})
+    code, figures, err = figures_of("step", folder, capsys)
+    assert code == 1
+    assert figures["undershoot_mv"] == pytest.approx(150.0, abs=1e-3)
+    assert np.isnan(figures["overshoot_mv"]) and np.isnan(figures["reentry_us"])
+    assert "point 2" in err
+
+
+def test_step_unsettled_before_edge_fails(tmp_path, capsys):
+    folder = step_folder(tmp_path, (0.75, 0.96, 0.99))
+    time, vout = pulse_wave(0.9, 0.75, STEP["tstep"], STEP["tstop"])
+    write_wave(folder / "step_0.dat", "time", time, {"v(vout)": vout + np.where(time < STEP["tstep"], 200.0 * time, 0)})
+    code, figures, err = figures_of("step", folder, capsys)
+    assert code == 1 and np.isnan(figures["undershoot_mv"])
+    assert "point 0: not settled" in err
+
+
+# LOOP
+
+LOOP_RC = {"r1": 1e3, "c1": 1e-6, "r3": 1e3, "c3": 1e-9, "r2": 10e3, "c2": 1e-9, "rin": 100e3}
+
+
+def loop_rc_gain(f):
+    """Loop gain of loop_rc.sp in closed form: 100, one divider and three RC poles."""
+    s = 2j * np.pi * f
+    p = LOOP_RC
+    shunt = 1 / (1 / p["rin"] + s * p["c2"])
+    return 100 * shunt / (p["r2"] + shunt) / (1 + s * p["r1"] * p["c1"]) / (1 + s * p["r3"] * p["c3"])
+
+
+def test_loop_from_ngspice(tmp_path, capsys):
+    code, figures, _ = figures_of("loop", run_deck("loop_rc.sp", tmp_path), capsys)
+    assert code == 0
+    ugf = brentq(lambda f: abs(loop_rc_gain(f)) - 1, 1e3, 1e5)
+    # the wrapped phase changes sign where it passes -180 degrees
+    f180 = brentq(lambda f: np.angle(loop_rc_gain(f)), 2e4, 2e5)
+    assert figures["ugf_khz"] == pytest.approx(ugf / 1e3, rel=0.005)
+    assert figures["pm_deg"] == pytest.approx(180 + np.degrees(np.angle(loop_rc_gain(ugf))), abs=0.2)
+    assert figures["gain_margin_db"] == pytest.approx(-20 * np.log10(abs(loop_rc_gain(f180))), abs=0.1)
+    # by hand: 180 - atan(11.92/0.159) - atan(11.92/159) - atan(11.92/17.5) = 52.2 degrees
+    assert figures["pm_deg"] == pytest.approx(52.2, abs=0.1)
+
+
+def test_loop_missing_run_fails(tmp_path, capsys):
+    folder = run_deck("loop_rc.sp", tmp_path)
+    (folder / "loop_0_i.dat").unlink()
+    code, figures, err = figures_of("loop", folder, capsys)
+    assert code == 1 and all(np.isnan(value) for value in figures.values())
+    assert "loop_0_i.dat: missing" in err
+
+
+def test_loop_runs_not_swapped_fail(tmp_path, capsys):
+    folder = run_deck("loop_rc.sp", tmp_path, {"alter vprobe ac = 0\nalter iprobe ac = 1\n": ""})
+    code, figures, err = figures_of("loop", folder, capsys)
+    assert code == 1 and np.isnan(figures["pm_deg"]) and "sources were not swapped" in err
+
+
+def test_loop_sweep_too_coarse_fails(tmp_path, capsys):
+    # a resonance of Q 20 at 50 kHz, 5 points a decade; with v2 = i1 = i2 = 0 the formula gives v1 / (1 - v1)
+    freq = np.geomspace(10, 1e7, 31)
+    s = 1j * freq / 5e4
+    gain = 1000 / (1 + 1j * freq / 100) / (1 + s / 20 + s ** 2)
+    zero = np.zeros(freq.size, dtype=complex)
+    write_wave(tmp_path / "loop_0_v.dat", "frequency", freq, {"v(x)": gain / (1 + gain), "i(vprobe)": zero})
+    write_wave(tmp_path / "loop_0_i.dat", "frequency", freq, {"v(x)": zero, "i(vprobe)": zero})
+    write_log(tmp_path, [point_line("loop", 0)])
+    code, figures, err = figures_of("loop", tmp_path, capsys)
+    assert code == 1 and np.isnan(figures["pm_deg"]) and "too coarse a sweep" in err
+
+
+def test_loop_series_source_turned_round_fails(tmp_path, capsys):
+    folder = run_deck("loop_rc.sp", tmp_path, {"vprobe x fb dc 0 ac 1": "vprobe fb x dc 0 ac 1"})
+    code, figures, err = figures_of("loop", folder, capsys)
+    assert code == 1 and np.isnan(figures["pm_deg"])
+    assert "|T| never falls through 1" in err
+
+
+@pytest.mark.xfail(strict=True, reason="a shunt source turned round gives a plausible loop gain (53.1 degrees "
+                   "for 52.2); the two files alone cannot show which way it points")
+def test_loop_shunt_source_turned_round_fails(tmp_path, capsys):
+    folder = run_deck("loop_rc.sp", tmp_path, {"iprobe 0 x dc 0 ac 0": "iprobe x 0 dc 0 ac 0"})
+    code, _, _ = figures_of("loop", folder, capsys)
+    assert code == 1
+
+
+@pytest.mark.xfail(strict=True, reason="a shunt source on the far side of the series source gives 18.7 degrees "
+                   "for 52.2; the files do not say where it was placed")
+def test_loop_shunt_source_on_far_side_fails(tmp_path, capsys):
+    folder = run_deck("loop_rc.sp", tmp_path, {"iprobe 0 x dc 0 ac 0": "iprobe 0 fb dc 0 ac 0"})
+    code, _, _ = figures_of("loop", folder, capsys)
+    assert code == 1
+
+
+# START-UP AND SUPPLY REJECTION
+
+@pytest.mark.parametrize("bench", ["startup", "startslow"])
+def test_vout_at_tread(tmp_path, capsys, bench):
+    time = np.linspace(0, 5e-4, 501)
+    write_wave(tmp_path / f"{bench}_0.dat", "time", time, {"v(vout)": np.minimum(time / 2e-4, 1.0) * 0.9})
+    write_log(tmp_path, [point_line(bench, 0, tread=1.5e-4, tstop=5e-4)])
+    code, figures, _ = figures_of(bench, tmp_path, capsys)
+    assert code == 0 and figures["vout_v"] == pytest.approx(0.675)
+
+
+def test_startup_stopped_early_fails(tmp_path, capsys):
+    time = np.linspace(0, 2e-4, 201)
+    write_wave(tmp_path / "startup_0.dat", "time", time, {"v(vout)": np.full(time.size, 0.9)})
+    write_log(tmp_path, [point_line("startup", 0, tread=1.5e-4, tstop=5e-4)])
+    code, figures, err = figures_of("startup", tmp_path, capsys)
+    assert code == 1 and np.isnan(figures["vout_v"]) and "before tstop" in err
+
+
+def test_psrr_from_ngspice(tmp_path, capsys):
+    # 1 kOhm and 5 uF: 10 log10(1 + (2 pi 1 kHz 5 ms)^2)
+    code, figures, _ = figures_of("psrr", run_deck("psrr_rc.sp", tmp_path), capsys)
+    assert code == 0
+    assert figures["psrr_db"] == pytest.approx(10 * np.log10(1 + (2 * np.pi * 5.0) ** 2), abs=0.02)
+
+
+def test_psrr_at_fread(tmp_path, capsys):
+    folder = run_deck("psrr_rc.sp", tmp_path, {"POINT psrr 0 vin=1.2": "POINT psrr 0 vin=1.2 fread=1e4"})
+    code, figures, _ = figures_of("psrr", folder, capsys)
+    assert code == 0
+    assert figures["psrr_db"] == pytest.approx(10 * np.log10(1 + (2 * np.pi * 50.0) ** 2), abs=0.02)
+
+
+# COMMAND
+
+def test_command_reads_signoff_dir(tmp_path):
+    tran_folder(tmp_path, "typ", [0.9])
+    result = subprocess.run([sys.executable, "-m", "bunlo.post", "typ"], cwd=ROOT, capture_output=True, text=True,
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    assert result.returncode == 0
+    assert result.stdout.startswith("vout_v = 0.9")
+
+
+def test_command_without_folder_or_with_unknown_bench(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    for arguments in (["typ"], ["gain", "--dir", str(tmp_path)]):
+        result = subprocess.run([sys.executable, "-m", "bunlo.post", *arguments], cwd=ROOT, capture_output=True,
+                                text=True, env=environment)
+        assert result.returncode == 2 and result.stdout == ""
