@@ -50,6 +50,7 @@ pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 test: setup rtl pytest
+	@echo "Open items (signoff/pending):"; cat signoff/pending
 	set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do $(SIGNOFF) run $$config; done
 
 # NOT BUILT YET

@@ -9,21 +9,22 @@ Rsupply vsrc vin 1
 Iload vout 0 {iload}
 
 * VERTICAL PNP ESTIMATE
-* The pass sources in NW over the substrate form a vertical PNP that the MOS model lacks.
-* The kit's pnp_05v5, scaled to the drawn source area, stands in for it with its base
-* following NW; its emitter current is drawn from vin, so it counts in the ground current
-* and errs high.
-* 32 pass sources of 3.48 um2 over the 11.56 um2 emitter
-.param pnp_mult=10
+* The pass sources and drains in NW over the substrate form vertical PNPs that the MOS model
+* lacks. The kit's pnp_05v5, scaled to the drawn junction area, stands in for each, with its
+* base following NW. Their emitter currents are drawn from vin and vout, so they count in the
+* ground current and err high.
+* 14 pass units of 3.48 um2 a side over the 11.56 um2 emitter, rounded up
+.param pnp_mult=5
 Enw nwcopy 0 xdut.xcore.nw 0 1
-Xpnp 0 nwcopy vin sky130_fd_pr__pnp_05v5_W3p40L3p40 m={pnp_mult}
+Xpnpsource 0 nwcopy vin sky130_fd_pr__pnp_05v5_W3p40L3p40 m={pnp_mult}
+Xpnpdrain 0 nwcopy vout sky130_fd_pr__pnp_05v5_W3p40L3p40 m={pnp_mult}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) i(vsupply) v(xdut.xcore.nw) v(vin)
+save v(vout) i(vsupply) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
 tran 0.2u 400u
-wrdata ignd_0.dat v(vout) i(vsupply) v(xdut.xcore.nw) v(vin)
+wrdata ignd_0.dat v(vout) i(vsupply) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
 echo "POINT ignd 0 iload=200e-6 tstop=400e-6 tsettle=300e-6"
 .endc
 .end

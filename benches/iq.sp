@@ -9,9 +9,9 @@ Rsupply vsrc vin 1
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) i(vsupply)
+save v(vout) i(vsupply) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
 tran 0.2u 400u
-wrdata iq_0.dat v(vout) i(vsupply)
+wrdata iq_0.dat v(vout) i(vsupply) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
 echo "POINT iq 0 iload=0 tstop=400e-6 tsettle=300e-6"
 .endc
 .end

@@ -8,14 +8,14 @@ xdut vin 0 vout ref vtest vwh vwl c0 c1 c2 c3 okh okl bunlo_ldo
 .param iload=200u
 Vsupply vsrc 0 {vdd}
 Rsupply vsrc vin 1
-Iload vout 0 pwl(0 {iload} 150u {iload} 750u {iload+600u})
+Iload vout 0 pwl(0 {iload} 150u {iload} 1150u {iload+1m})
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout)
-tran 0.2u 750u
-wrdata mc_0.dat v(vout)
-echo "POINT mc 0 iload=200e-6 tsettle=100e-6 tstop=150e-6 tramp=150e-6 rate=1 tend=750e-6"
+save v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
+tran 0.2u 1150u
+wrdata mc_0.dat v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
+echo "POINT mc 0 iload=200e-6 tsettle=100e-6 tstop=150e-6 tramp=150e-6 rate=1 tend=1150e-6"
 .endc
 .end

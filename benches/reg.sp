@@ -18,9 +18,9 @@ foreach vin 1.0 1.1 1.25 1.5
     alterparam vin = $vin
     alterparam iload = $iload
     reset
-    save v(vout)
+    save v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
     tran 0.2u 200u
-    wrdata reg_{$&k}.dat v(vout)
+    wrdata reg_{$&k}.dat v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
     echo "POINT reg $&k vin=$vin iload=$iload tstop=200e-6 tsettle=150e-6"
     destroy all
     let k = k + 1

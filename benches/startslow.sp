@@ -12,9 +12,9 @@ Rload vout 0 900k
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout)
+save v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
 tran 10u 110m 0 50u
-wrdata startslow_0.dat v(vout)
+wrdata startslow_0.dat v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
 echo "POINT startslow 0 iload=1e-6 tstop=110e-3 tread=108e-3"
 .endc
 .end

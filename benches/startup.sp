@@ -11,9 +11,9 @@ Rload vout 0 900k
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout)
+save v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
 tran 0.2u 500u
-wrdata startup_0.dat v(vout)
+wrdata startup_0.dat v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
 echo "POINT startup 0 iload=1e-6 tstop=500e-6 tread=400e-6"
 .endc
 .end

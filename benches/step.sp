@@ -13,9 +13,9 @@ set wr_singlescale
 set wr_vecnames
 
 * 10 to 100 uA
-save v(vout)
+save v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
 tran 0.05u 300u
-wrdata step_0.dat v(vout)
+wrdata step_0.dat v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
 echo "POINT step 0 ifrom=10e-6 ito=100e-6 tstep=100e-6 tstop=300e-6 tsettle=280e-6 vlow=0.855 vhigh=0.945"
 destroy all
 
@@ -23,9 +23,9 @@ destroy all
 alterparam ifrom = 100u
 alterparam ito = 10u
 reset
-save v(vout)
+save v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
 tran 0.05u 300u
-wrdata step_1.dat v(vout)
+wrdata step_1.dat v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
 echo "POINT step 1 ifrom=100e-6 ito=10e-6 tstep=100e-6 tstop=300e-6 tsettle=280e-6 vlow=0.855 vhigh=0.945"
 destroy all
 
@@ -33,9 +33,9 @@ destroy all
 alterparam ifrom = 200u
 alterparam ito = 1u
 reset
-save v(vout)
+save v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
 tran 0.05u 300u
-wrdata step_2.dat v(vout)
+wrdata step_2.dat v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
 echo "POINT step 2 ifrom=200e-6 ito=1e-6 tstep=100e-6 tstop=300e-6 tsettle=280e-6 vlow=0.855 vhigh=0.945"
 .endc
 .end

@@ -11,9 +11,9 @@ Iload vout 0 {iload}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout)
+save v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
 tran 0.2u 200u
-wrdata typ_0.dat v(vout)
+wrdata typ_0.dat v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
 echo "POINT typ 0 iload=100e-6 tstop=200e-6 tsettle=150e-6"
 .endc
 .end

@@ -13,6 +13,7 @@ RIPPLE_LIMIT = 1e-3  # V peak to peak about the fitted line over a settled windo
 VOUT_LOW = 0.855  # V, lower edge of the output window
 PHASE_STEP_LIMIT = 90.0  # degrees between neighbouring loop-gain points
 PSRR_FREQUENCY = 1e3  # Hz, unless the POINT line gives fread
+RAIL_MARGIN = 0.1  # V that a saved node may stray outside VSS and VIN
 
 WINDOW_KEYS = ("tsettle", "tstop")
 STEP_KEYS = ("tstep", "tsettle", "tstop", "vlow", "vhigh")
@@ -78,6 +79,7 @@ class Run:
             raise PointFailure(f"{describe(point)}: {wave.path.name} runs backwards in time")
         if time[-1] < tstop * (1 - 1e-6):
             raise PointFailure(f"{describe(point)}: stopped at {time[-1]:.4g} s, before tstop {tstop:.4g} s")
+        check_rails(point, wave)
         if settle:
             check_settled(point, wave, point.keys["tsettle"], tstop)
         return point, wave
@@ -93,6 +95,22 @@ class Run:
 def describe(point):
     conditions = " ".join(f"{key}={point.keys[key]:g}" for key in ("vin", "iload") if key in point.keys)
     return f"point {point.index}" + (f" ({conditions})" if conditions else "")
+
+
+def check_rails(point, wave):
+    """Every saved node stays between VSS and VIN, which a false operating point does not."""
+    if "v(vin)" not in wave.vectors:
+        return
+    supply = wave["v(vin)"]
+    for name in wave.vectors:
+        if not name.startswith("v("):
+            continue
+        value = wave[name]
+        outside = (value < -RAIL_MARGIN) | (value > supply + RAIL_MARGIN)
+        if np.any(outside):
+            k = int(np.flatnonzero(outside)[0])
+            raise PointFailure(f"{describe(point)}: {name} is {value[k]:.4g} V at {wave.scale[k]:.4g} s with VIN "
+                               f"at {supply[k]:.4g} V, outside the rails")
 
 
 def check_settled(point, wave, start, stop):

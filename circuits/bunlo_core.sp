@@ -2,7 +2,7 @@
 
 * PASS ARRAY
 * 14 units of 12/0.18 (168 um). At ss, 0 C, VIN 1.0 V and 0.1 V drop the gate alone gives
-* about 140 uA, and forward bias toward the clamp supplies the rest and at least 400 uA.
+* about 150 uA, and forward bias toward the clamp supplies the rest and at least 400 uA.
 * L is 0.18 rather than 0.15 because at ff, 70 C the shorter unit leaks 70 times more at
 * zero Vsg, which would hold VOUT above the window at 1 uA.
 xpass1 VOUT G VIN NW sky130_fd_pr__pfet_01v8 w=12 l=0.18 as=3.48 ad=3.48 ps=24.58 pd=24.58
@@ -21,8 +21,8 @@ xpass13 VOUT G VIN NW sky130_fd_pr__pfet_01v8 w=12 l=0.18 as=3.48 ad=3.48 ps=24.
 xpass14 VOUT G VIN NW sky130_fd_pr__pfet_01v8 w=12 l=0.18 as=3.48 ad=3.48 ps=24.58 pd=24.58
 
 * DRIVE REPLICA AND SENSE COPY
-* Both sit in their own VIN well and stack minimum-length units, so their threshold tracks the
-* array while the gate area stays above 10 um2 for matching. The replica is 20 in series
+* Both sit in their own VIN well and stack units of the pass length, so their threshold tracks
+* the array, and the replica keeps 16 um2 of gate for matching. The replica is 20 in series
 * (1/750 of the array), the sense copy 4 in series (1/192), feeding the OTA tail.
 xreplica1 G G R1 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
 xreplica2 R1 G R2 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
@@ -56,9 +56,9 @@ xpulldiode VBU VBU VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.
 xpullup NW VBU VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * WELL PULL-DOWN
-* An uncapped 1/8 copy of the gate driver is compared with 1.2 times 1/8 of the driver cap.
-* Only the excess, which exists once the driver is at its cap, is mirrored onto NW, so the well
-* stays at VIN over the whole gate-drive range.
+* An uncapped 1/8 copy of the gate driver is compared with 0.6 times 1/8 of the driver cap.
+* Only the excess is mirrored onto NW. It appears once DRV rises past the level the gate path
+* needs, which at ss and VIN 1.0 V happens when G reaches its floor near 50 mV.
 xwellcopy WP DRV SW VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 as=0.15 ad=0.15 ps=1.58 pd=1.58
 xwellres SW VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=182
 xwelldiode WP WP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -73,8 +73,8 @@ xwelldown ND WE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4
 
 * DIODE-REPLICA CLAMP
 * One pass unit with every terminal but its well on VIN matches the array junctions in area and
-* perimeter. NA sinks 13 nA and the reference diode sources 4 nA, so the junction carries 9 nA
-* and the array's 14 source junctions 7 times that at the clamp.
+* perimeter. NA sinks 13 nA and the reference diode takes about 6 nA of it, so the junction
+* carries about 7 nA and the array's 14 source junctions 7 times that at the clamp.
 xjunction VIN VIN VIN NA sky130_fd_pr__pfet_01v8 w=12 l=0.18 as=3.48 ad=3.48 ps=24.58 pd=24.58
 xclampsink NA IBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xclampfeed VB VBU VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58

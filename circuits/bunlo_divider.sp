@@ -1,7 +1,7 @@
 .subckt bunlo_divider VOUT FB VSS
 
 * RESISTOR LEGS
-* three equal 1 Mohm units, 1.41 um wide to keep the ratio within 0.2 % sigma
+* three equal 1 Mohm units, 1.41 um wide for matching
 xtop1 VOUT MID VSS sky130_fd_pr__res_xhigh_po w=1.41 l=677
 xtop2 MID FB VSS sky130_fd_pr__res_xhigh_po w=1.41 l=677
 xbottom FB VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=677
@@ -11,8 +11,8 @@ xdummy1 VSS VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=677
 xdummy2 VSS VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=677
 
 * POLE CANCELLATION
-* The top leg carries half the FB node capacitance (about 1.2 pF of input pair gate) so the
-* divider ratio holds up to the crossover.
+* About half the FB node capacitance (gates of the input pair and the release comparator)
+* sits across the top leg, so the divider ratio holds up to the crossover.
 xcff VOUT FB sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * WIRE LOADS

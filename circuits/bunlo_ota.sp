@@ -1,8 +1,8 @@
 .subckt bunlo_ota VIN VSS REF FB DRV G VOUT ISNS IBN
 
 * BIAS CORE
-* beta multiplier, 50 nA a branch; IBN is the gate line of the NMOS unit (1/4) and is shared
-* with the core
+* beta multiplier, about 60 nA a branch at typical. IBN is the gate line of the NMOS unit
+* (1/4) and is shared with the core.
 xbiasp1 IBN VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbiasn1 IBN IBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbiasp2 VBP VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -10,11 +10,13 @@ xbiasn2 VBP IBN RB VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16
 xbiasres RB VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=190
 
 * START-UP
-* SU is pulled up by two long always-on devices and pulled down by the running bias, so the
-* kick acts from the zero-current state at any static VIN and any VOUT. The sink is four units
-* so that it beats the pull-up (under 0.1 uA at ff, 1.5 V) at every corner.
-xstartpull1 SU VSS SP VIN sky130_fd_pr__pfet_01v8 w=0.42 l=10 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xstartpull2 SP VSS VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=10 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* SU is pulled up by a stack of long always-on devices and pulled down by the running bias, so
+* the kick acts from the zero-current state at any static VIN and any VOUT. The pull-up costs
+* about 0.15 uA at ff, 1.5 V, 70 C and the four-unit sink holds SU near VSS against it.
+xstartpull1 SU VSS SP1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=10 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xstartpull2 SP1 VSS SP2 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=10 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xstartpull3 SP2 VSS SP3 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=10 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xstartpull4 SP3 VSS VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=10 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xstartsink SU IBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xstartkick VBP SU VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
@@ -29,14 +31,19 @@ xmirror X X VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 as=2.9 ad=2.9 ps=20.58 pd=2
 xmirrorout DRV X VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * GATE DRIVER
-* Cap of 0.6 uA (12 units). The source resistor drops about 3 nUt at the cap.
-xdriver G DRV SD VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xdegen SD SC VSS sky130_fd_pr__res_xhigh_po w=0.35 l=23
-xcap SC IBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=4 as=3.48 ad=3.48 ps=24.58 pd=24.58
+* The cap device sits above the driver as a cascode with its gate on IBN, so it limits the
+* current to about 0.75 uA (12 units) and the source resistor, which drops about 3 nUt at the
+* cap, returns to VSS. An xhigh_po between two floating nodes let the operating point settle
+* with SD at tens of kV.
+xcap G IBN DC VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=4 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xdriver DC DRV SD VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xdegen SD VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=23
 
 * MILLER COMPENSATION
 xcc CZ G sky130_fd_pr__cap_mim_m3_1 w=141 l=141
-xrz VOUT CZ VSS sky130_fd_pr__res_xhigh_po w=0.35 l=4
+* Rz is high_po, not xhigh_po: CZ has no other DC path, and with xhigh_po there the operating
+* point could settle with G above VIN and VOUT below ground.
+xrz VOUT CZ VSS sky130_fd_pr__res_high_po w=0.35 l=28.5
 
 * TRANSIENT BOOSTER
 * The standing current is a quarter of the driver current, from a degenerated copy of the
@@ -51,17 +58,18 @@ xboost G VBB SB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.5
 xcboost VOUT SB sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * RELEASE PATH
-* A small comparator on REF and FB with its own 27 nA tail. Its mirror passes 0.7 of the REF-side
-* current, so P falls once VOUT is about 40 mV above target and Q rises.
+* A small comparator on REF and FB with its own 27 nA tail. Its mirror passes 0.8 of the REF-side
+* current, so P falls once FB is about 14 mV above REF (VOUT about 42 mV high) and Q rises.
+* The pair is 50 um2 a device so that the trip stays above the light-load VOUT at 3 sigma.
 xreltail RT VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xrelref RX REF RT RT sky130_fd_pr__pfet_01v8_lvt w=10 l=5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xrelfb P FB RT RT sky130_fd_pr__pfet_01v8_lvt w=10 l=5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xreldiode RX RX VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xrelmirror P RX VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=5 as=1.02 ad=1.02 ps=7.58 pd=7.58
+xrelmirror P RX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xrelinv Q P VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xrelload Q VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* While Q is high, G is pulled up by 100 times a G-gated copy of the drive replica (24 of its
-* units in series), that is by about 1/9 of the pass current. The pull-up fades as the pass
+* While Q is high, G is pulled up by 400 times a G-gated copy of the drive replica (24 of its
+* units in series), that is by about 1/2 of the pass current. The pull-up fades as the pass
 * turns off, so G stops near the light-load level instead of at VIN, which would leave the
 * driver a long slew back and start a relaxation cycle.
 xrelsense1 RS G RS1 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
@@ -93,6 +101,10 @@ xrelsmirror RM RS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=
 xrelswitch PU Q RM VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xrelpdiode PU PU VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xrelpull G PU VIN VIN sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=41.58 pd=41.58
+* while Q is high VOUT is also discharged at about 4 uA, because with the pass off a 1 uA load
+* alone needs over 40 us to bring 300 pF back from the overshoot
+xreldump VOUT Q DS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xreldumpcap DS IBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 * holds G at VIN until the bias runs, so VIN ramps with the pass array off
 xrelstart PU SU VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the requirements and the
 plan. They worked concrete cases by hand from the kit's model files and ran no simulation. The
 plan was fixed before the first circuit was written, and no requirement was eased. A second
-reading of the plan, also by hand, added the cases R1 to R3.
+reading of the plan, also by hand, added the cases R1 to R3, which held for the plan and are
+fixed in the first circuit.
 
 Each finding below names the bench or test that covers it. Rows are the specification's unless
 marked as our own.
@@ -78,3 +79,28 @@ marked as our own.
      - Every point a fresh run that reached its stop time and settled. The measurement fails on
        nan, a missing point or a garbled log.
      - pytest cases of the measurement package, with a forced aborted point
+   * - R1
+     - moderate
+     - After a release from 100 or 200 uA to 1 uA at VIN 1.5 V only the replica lifts G, and
+       VOUT can sit above 0.945 V for hundreds of microseconds. The step bench saw only
+       undershoot.
+     - A comparator on REF and FB trips about 40 mV above target, pulls G up in proportion to
+       the pass current and discharges VOUT by about 4 uA until it falls back.
+     - step bench, release points 100 to 10 uA and 200 to 1 uA; own rows overshoot (at most
+       200 mV) and reentry (at most 50 us) at every corner
+   * - R2
+     - serious
+     - A common-gate booster biased just off needs about 240 mV of source swing to go from nA
+       to uA, more than the undershoot allows, and its small coupling capacitor passes about
+       1 uA at most.
+     - The booster runs at a standing current of a quarter of the driver current, supplied by
+       the replica, with 2 pF of coupling. Its current counts in the quiescent current.
+     - step bench, undershoot row; iq row
+   * - R3
+     - serious
+     - The start-up bench ramps VIN in 100 us, so a displacement current of tens of nA can
+       start a bias that stays off on a harvester ramp of 0.1 V/s.
+     - An always-on stack of long pull-ups kicks the bias from the zero-current state at any
+       static VIN, with no use of dVIN/dt.
+     - startslow bench, VIN ramped over 100 ms from the zero-current state; own row startslow
+       at every corner

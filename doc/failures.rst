@@ -61,3 +61,74 @@ Code 0 under the minimum load
    At code 0 the sink drew nothing, so VOUT carried only the 0.3 uA divider, below the 1 uA
    minimum load, and sat at 0.9453 V at the fast corner, just above VWH. The sink now has a
    floor of an eighth of a unit (1.2 to 1.75 uA), on only while VTEST is on.
+
+Regulator
+---------
+
+Replica threshold far from the pass unit
+   A single 8/1.25 drive replica had a threshold 0.2 V above the 0.15 um pass unit, and the
+   array ran at 80 000 times the driver current instead of 400. The replica, sense copy and
+   every other G-gated copy are now stacks of pass-length units.
+
+Narrow copies out of ratio
+   Copies built from 0.42 to 1 um wide units carried 2 to 4 times their W/L share through the
+   narrow-width effect. They are now built from replica-size units.
+
+Well copy out of headroom
+   At ss, 0 C the well copy's pfet_01v8 diode took 0.94 V and left the copy 1 mV of Vds. The
+   diode and mirror are now pfet_01v8_lvt.
+
+Well path not engaging under mismatch
+   With the well threshold at 1.2 times the driver cap, 3 of 30 mismatch samples never moved
+   the well and VOUT fell to 0.82 V. The threshold is now 0.6 times the cap.
+
+Booster cancel current
+   A fixed booster current cancelled by a fixed current from VIN left -4 nA at G, which the
+   pass array multiplied by 750 and VOUT left the window at no load. The standing current now
+   comes from a copy of the driver and the replica supplies it.
+
+Leaky release pull-up
+   An lvt release pull-up leaked 14 nA at ff, 70 C, and the extra driver current cut the phase
+   margin at fast, 1 uA to 19 degrees. The pull-up is a regular pfet_01v8.
+
+Pass leakage at no load
+   Pass units of L 0.15 leaked about 70 times more than L 0.18 at ff, 70 C and held VOUT at
+   0.93 V at 1 uA and 1.03 V at no load. The units are 12/0.18.
+
+Start-up that never fired
+   A start-up gated by VOUT did not fire at ss once VOUT had risen through the pass array
+   leakage. An always-on stack of long pull-ups replaced it. At ff, 1.5 V a two-device stack
+   drew 0.29 uA and nearly overpowered its sink, so the stack has four devices (0.14 uA).
+
+Release relaxation cycle
+   A release that pulled G fully to VIN left the driver a long slew back and made a
+   relaxation cycle at no load (VOUT 0.86 to 0.99 V, 180 us period). A pull-up proportional to
+   the replica current alone faded too early and left VOUT near 1.07 V for 500 us. The release
+   is now proportional to the pass current and gated by its own comparator.
+
+Release trip on DRV
+   A release trip taken from the DRV level fired on a few mV of overshoot and made limit
+   cycles. A separate comparator on REF and FB now trips it.
+
+Well pumped by short DRV excursions
+   At light load short DRV excursions pumped NW down faster than the pull-up restored it. The
+   pull-down now passes through a PMOS gated by G, so it acts only while G is near its floor.
+
+Miller resistor
+   Rz of 58 kOhm and more gave 5 to 18 degrees at typical, 200 uA, and 15 kOhm gave 4 degrees
+   at 1 uA. Rz is 29 kOhm.
+
+Slow re-entry after a release
+   Re-entry into the window after a 200 to 1 uA release took 66 us. The tripped comparator
+   now also discharges VOUT by about 4 uA (31.6 us at typical).
+
+Release hung at the trip level
+   At fast the release settled at the trip level, 0.965 V. The comparator ratio moved from 0.7
+   to 0.8, which puts the trip near 0.942 V.
+
+False operating point of a floating xhigh_po
+   With both ends of the driver's xhigh_po source resistor on floating nodes, ngspice settled
+   some runs with that node at 48 kV, G above VIN and VOUT at -0.62 V, in 2 of 30 mismatch
+   samples and several regulation points. The cap device is now a cascode above the driver so
+   the resistor returns to VSS, and Rz is high_po. The transient benches now save G, DRV and
+   NW with VIN, and the measurement fails a point where any of them leaves the rails.

@@ -119,6 +119,21 @@ def test_reg_short_log_fails(tmp_path, capsys):
     assert "19 POINT lines for reg, 20 needed (missing 19)" in err
 
 
+def test_node_above_vin_fails(tmp_path, capsys):
+    # a false operating point of res_xhigh_po can leave the gate far above VIN while VOUT looks right
+    time, vout = settling(0.9, 3e-4)
+    supply = np.full(time.size, 1.2)
+    for gate, good in ((1.25, True), (48e3, False), (-0.3, False)):
+        write_wave(tmp_path / "typ_0.dat", "time", time,
+                   {"v(vout)": vout, "v(vin)": supply, "v(xdut.g)": np.full(time.size, gate)})
+        write_log(tmp_path, [point_line("typ", 0, tstop=3e-4, tsettle=2.5e-4)])
+        code, figures, err = figures_of("typ", tmp_path, capsys)
+        if good:
+            assert code == 0 and figures["vout_v"] == pytest.approx(0.9, abs=1e-5)
+        else:
+            assert code == 1 and np.isnan(figures["vout_v"]) and "v(xdut.g)" in err and "outside the rails" in err
+
+
 def test_point_without_tsettle_fails(tmp_path, capsys):
     folder = tran_folder(tmp_path, "typ", [0.9])
     write_log(folder, [point_line("typ", 0, tstop=3e-4)])

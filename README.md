@@ -47,7 +47,43 @@ a SystemVerilog self-test controller that steps the sink through its codes and r
 | bunlo_ldo | circuits/bunlo_ldo.sp | top level, wiring only |
 | selftest | rtl/selftest.sv | self-test sequencer |
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from one `signoff run signoff/bunlo.toml` (sign-off version 1.6c) on
+the circuits of this commit, simulated from the schematics with estimated wire loads. No
+figure is from the model or from an extracted layout yet. Corners: typ is tt, 1.2 V, 27 C;
+slow is ss, 1.0 V, 0 C; fast is ff, 1.5 V, 70 C.
+
+| Row | Limit | typ | slow | fast | Status |
+|---|---|---|---|---|---|
+| VOUT at 1.2 V, 100 uA | 0.855 to 0.945 V | 0.9037 V | | | met |
+| Lowest VOUT, VIN 1.0 to 1.5 V, 1 to 200 uA | at least 0.855 V | 0.9014 V | 0.9000 V | 0.9099 V | met |
+| Highest VOUT, same sweep | at most 0.945 V | 0.9087 V | 0.9072 V | 0.9167 V | met |
+| Mean less 3 sigma of VOUT, 30 samples, 1.0 V, 200 uA | at least 0.85 V | | 0.8829 V | | met on the schematic; extracted core not built |
+| Quiescent current, 1.2 V, no load | at most 2.5 uA | 0.875 uA | | | met |
+| Ground current, 70 C, 1.0 V, 200 uA | at most 5 uA | 3.06 uA | 2.74 uA | 3.43 uA | met on the schematic; extracted core not built |
+| Undershoot, 10 to 100 uA in 1 us | at most 200 mV | 117 mV | 110 mV | 130 mV | met |
+| Phase margin at 1 uA | at least 45 deg | 53.1 deg | 48.3 deg | 69.8 deg | met |
+| Phase margin at 200 uA | at least 45 deg | 94.1 deg | 59.8 deg | 85.2 deg | met |
+| VOUT at 400 us, VIN ramped from 0 in 100 us | 0.855 to 0.945 V | 0.9083 V | 0.9060 V | 0.9250 V | met |
+| Self-test PASS | 1 | 1 | 1 | 1 | met |
+| Clocks from TM to PASS | at most 100 | 87 | 87 | 87 | met |
+| PSRR at 1 kHz, 100 uA (stretch) | at least 30 dB | 47.8 dB | 23.5 dB | 46.0 dB | missed at slow |
+| Model against transistors on undershoot | at most 20 % | | | | not built |
+| Controller bench, reset test, flow | | | | | not built |
+
+Our own rows, from the same run:
+
+| Row | Limit | typ | slow | fast |
+|---|---|---|---|---|
+| Overshoot after 100 to 10 and 200 to 1 uA releases | at most 200 mV | 174 mV | 99 mV | 161 mV |
+| Time to re-enter the window after those releases | at most 50 us | 31.6 us | 26.1 us | 24.0 us |
+| VOUT after a 100 ms VIN ramp from the zero-current state | 0.855 to 0.945 V | 0.9083 V | 0.9067 V | 0.9167 V |
+| Drive available at 1.0 V, 200 uA point | at least 400 uA | | 771 uA | |
+| Load-sink current at code 15 | 150 (slow) to 250 (fast) uA | | 169.9 uA | 219.2 uA |
+
+The pole table and the loop at other loads are in the regulator design notes, sections Poles
+at typical and Loop outside CI.
 
 ## Use
 
