@@ -101,8 +101,8 @@ xrelsmirror RM RS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=
 xrelswitch PU Q RM VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xrelpdiode PU PU VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xrelpull G PU VIN VIN sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=41.58 pd=41.58
-* while Q is high VOUT is also discharged at about 4 uA, because with the pass off a 1 uA load
-* alone needs over 40 us to bring 300 pF back from the overshoot
+* While Q is high VOUT is also discharged at about 4 uA, because with the pass off a 1 uA load
+* alone needs over 40 us to bring 300 pF back from the overshoot.
 xreldump VOUT Q DS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xreldumpcap DS IBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 * holds G at VIN until the bias runs, so VIN ramps with the pass array off

@@ -17,6 +17,12 @@ Start-up load pulled VOUT below ground
    regulator had not started and hid the real state. A 900 kOhm resistor (1 uA at 0.9 V) now
    stands for the load, since a real load draws nothing before VOUT rises.
 
+Ground-current bench out of step with the array
+   The ground-current bench first carried an unresolved placeholder for the vertical PNP's
+   multiplier, which stopped ngspice, and then a value scaled for 32 pass units after the
+   array had become 14. The multiplier now follows the 14 units, rounded up, and a second PNP
+   stands for the drains, which are forward biased against NW as well.
+
 Slope-only settle check passed an oscillation
    A least-squares slope under 0.1 mV/us passed a 42 mV peak-to-peak oscillation at typical.
    The settle check now also bounds the swing about the fitted line to 1 mV.

@@ -7,7 +7,8 @@ compensation, booster and release path) and ``bunlo_divider``. It follows the ar
 sections Gate drive, Blocks and Budgets. Every figure below is from the schematic. Where a
 figure names a bench, it comes from ``signoff sim`` on that bench at the stated corner. Where
 it says scratch run, it comes from a plain ngspice deck around the same three blocks that
-starts VIN from a 100 us ramp.
+starts VIN from a 100 us ramp. Those decks were run while designing and are not kept in the
+project, so the well and clamp table below cannot be rerun from it as it stands.
 
 Normal operation
 ----------------

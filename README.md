@@ -49,8 +49,9 @@ a SystemVerilog self-test controller that steps the sink through its codes and r
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/bunlo.toml` (sign-off version 1.6c) on
-the circuits of this commit, simulated from the schematics with estimated wire loads. No
+Every figure below comes from one `signoff run signoff/bunlo.toml` (sign-off version 1.6c), the
+run that `.ci/run` made on a clean clone of this commit on 2026-12-25, simulated from the
+schematics with estimated wire loads. No
 figure is from the model or from an extracted layout yet. Corners: typ is tt, 1.2 V, 27 C;
 slow is ss, 1.0 V, 0 C; fast is ff, 1.5 V, 70 C.
 
