@@ -13,7 +13,7 @@ CORNER ?= tt
 
 corner_name = $(if $(filter tt typ,$(1)),typ,$(if $(filter ss slow,$(1)),slow,$(if $(filter ff fast,$(1)),fast,$(error unknown corner $(1)))))
 
-.PHONY: all setup rtl typ mc selftest startslow pytest test pex model datasheet clean
+.PHONY: all setup rtl typ mc selftest startslow crossings pytest test layout pex model datasheet clean
 
 all: setup rtl
 
@@ -45,16 +45,34 @@ selftest: setup rtl
 startslow: setup rtl
 	$(SIGNOFF) sim $(CONFIG) startslow --corner typ,slow,fast
 
+# Each block's benches at the crossings of the specification's ranges; outside CI
+CROSSINGS := fast_hot_low,fast_cold,slow_hot_low,slow_hot_high,slow_passives_low,fast_passives_high,slow
+CROSSING_BENCHES := typ reg step loop startup well sinkloop selftest
+
+crossings: setup rtl
+	$(SIGNOFF) sim crossings/bunlo_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
+
 # CHECKS
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-test: setup rtl pytest
+test: setup rtl pytest layout
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 	set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do $(SIGNOFF) run $$config; done
 
+# LAYOUT
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bunlo_core.tcl
+
+pex: setup layout
+	$(SIGNOFF) extract signoff/bunlo_core.toml bunlo_core
+	$(SIGNOFF) sim $(CONFIG) typ step loop --corner typ
+
 # NOT BUILT YET
-pex model datasheet:
+model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
 
 clean:

@@ -21,3 +21,8 @@ Rwl vwl 0 1k
 * next stage of the window outputs, one standard-cell input each
 Cokh okh 0 2f
 Cokl okl 0 2f
+
+* DIVIDER START
+* res_xhigh_po can hold the divider on a false operating point (FB at kilovolts, VOUT below
+* ground), so the operating point is started from the regulated levels.
+.nodeset v(vout)=0.9 v(xdut.xdivider.mid)=0.6 v(xdut.fb)=0.3

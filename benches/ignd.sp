@@ -1,5 +1,11 @@
 Bunlo ground current at 200 uA, junction and vertical PNP included
 .include $ROOT/circuits/bunlo_ldo.sp
+* The leaf blocks that a configuration does not supply come from here. signoff drops
+* the copies of every cell that it supplies, so bunlo_core is never included.
+.include $ROOT/circuits/bunlo_ota.sp
+.include $ROOT/circuits/bunlo_divider.sp
+.include $ROOT/circuits/bunlo_sink.sp
+.include $ROOT/circuits/bunlo_window.sp
 .include $ROOT/benches/fixture.inc
 xdut vin 0 vout ref vtest vwh vwl c0 c1 c2 c3 okh okl bunlo_ldo
 
@@ -22,6 +28,12 @@ Xpnpdrain 0 nwcopy vout sky130_fd_pr__pnp_05v5_W3p40L3p40 m={pnp_mult}
 .control
 set wr_singlescale
 set wr_vecnames
+
+* OPERATING POINT
+delete all
+op
+print all > ignd_0.op
+
 save v(vout) i(vsupply) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
 tran 0.2u 400u
 wrdata ignd_0.dat v(vout) i(vsupply) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)

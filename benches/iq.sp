@@ -9,6 +9,12 @@ Rsupply vsrc vin 1
 .control
 set wr_singlescale
 set wr_vecnames
+
+* OPERATING POINT
+delete all
+op
+print all > iq_0.op
+
 save v(vout) i(vsupply) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
 tran 0.2u 400u
 wrdata iq_0.dat v(vout) i(vsupply) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)

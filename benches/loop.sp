@@ -17,9 +17,15 @@ xwindow vtest 0 vout vwh vwl okh okl bunlo_window
 Vprobe x fbd dc 0 ac 1
 Iprobe 0 x dc 0 ac 0
 
+* divider started from its regulated levels, off the false state of res_xhigh_po
+.nodeset v(vout)=0.9 v(xdivider.mid)=0.6 v(fbd)=0.3 v(x)=0.3
+
 .control
 set wr_singlescale
 set wr_vecnames
+delete all
+op
+print all > loop_0.op
 save v(x) i(vprobe)
 ac dec 20 10 100meg
 wrdata loop_0_v.dat v(x) i(vprobe)

@@ -13,6 +13,12 @@ Iload vout 0 pwl(0 {iload} 150u {iload} 1150u {iload+1m})
 .control
 set wr_singlescale
 set wr_vecnames
+
+* OPERATING POINT
+delete all
+op
+print all > mc_0.op
+
 save v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
 tran 0.2u 1150u
 wrdata mc_0.dat v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)

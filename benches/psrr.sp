@@ -10,6 +10,9 @@ Iload vout 0 100u
 .control
 set wr_singlescale
 set wr_vecnames
+delete all
+op
+print all > psrr_0.op
 save v(vout) v(vin)
 ac dec 20 10 10meg
 wrdata psrr_0.dat v(vout) v(vin)

@@ -18,6 +18,9 @@ foreach vin 1.0 1.1 1.25 1.5
     alterparam vin = $vin
     alterparam iload = $iload
     reset
+    delete all
+    op
+    print all > reg_{$&k}.op
     save v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
     tran 0.2u 200u
     wrdata reg_{$&k}.dat v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)

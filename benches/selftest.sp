@@ -81,7 +81,10 @@ save v(vout) v(vtest) v(clk_in) v(tm_in) v(c0) v(c3) v(pass_pin) v(done_pin)
 + @m.xdut.xsink.xu10.msky130_fd_pr__nfet_01v8[id] @m.xdut.xsink.xu11.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xsink.xu12.msky130_fd_pr__nfet_01v8[id] @m.xdut.xsink.xu13.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xsink.xu14.msky130_fd_pr__nfet_01v8[id] @m.xdut.xsink.xfloor.msky130_fd_pr__nfet_01v8[id]
+* The co-simulated controller runs once a session, so the operating point is not taken by a
+* separate op. The log's initial transient solution lists every node instead.
 tran 0.1u 960u
+echo "POINT selftest 0"
 
 * THRESHOLDS AND EVENTS
 * Every measure starts from a sentinel, because a failed measure keeps its old value.

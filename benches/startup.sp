@@ -11,6 +11,12 @@ Rload vout 0 900k
 .control
 set wr_singlescale
 set wr_vecnames
+
+* OPERATING POINT
+delete all
+op
+print all > startup_0.op
+
 save v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
 tran 0.2u 500u
 wrdata startup_0.dat v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)

@@ -8,11 +8,17 @@ Vsupply vsrc 0 {vdd}
 Rsupply vsrc vin 1
 Iload vout 0 pwl(0 {ifrom} 100u {ifrom} 101u {ito})
 
+* divider started from its regulated levels, off the false state of res_xhigh_po
+.nodeset v(vout)=0.9 v(xdut.xdivider.mid)=0.6 v(xdut.fb)=0.3
+
 .control
 set wr_singlescale
 set wr_vecnames
 
 * 10 to 100 uA
+delete all
+op
+print all > step_0.op
 save v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
 tran 0.05u 300u
 wrdata step_0.dat v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
@@ -23,6 +29,9 @@ destroy all
 alterparam ifrom = 100u
 alterparam ito = 10u
 reset
+delete all
+op
+print all > step_1.op
 save v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
 tran 0.05u 300u
 wrdata step_1.dat v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
@@ -33,6 +42,9 @@ destroy all
 alterparam ifrom = 200u
 alterparam ito = 1u
 reset
+delete all
+op
+print all > step_2.op
 save v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
 tran 0.05u 300u
 wrdata step_2.dat v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)

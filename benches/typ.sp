@@ -11,6 +11,12 @@ Iload vout 0 {iload}
 .control
 set wr_singlescale
 set wr_vecnames
+
+* OPERATING POINT
+delete all
+op
+print all > typ_0.op
+
 save v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
 tran 0.2u 200u
 wrdata typ_0.dat v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)

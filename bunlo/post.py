@@ -6,14 +6,15 @@ from pathlib import Path
 import numpy as np
 
 from bunlo import measure
-from bunlo.wavefile import LogError, WaveError, read, read_points
+from bunlo.wavefile import LogError, WaveError, read, read_initial_solution, read_op, read_points
 
 SETTLE_LIMIT = 0.1e-3 / 1e-6  # V/s, that is 0.1 mV/us
 RIPPLE_LIMIT = 1e-3  # V peak to peak about the fitted line over a settled window
 VOUT_LOW = 0.855  # V, lower edge of the output window
 PHASE_STEP_LIMIT = 90.0  # degrees between neighbouring loop-gain points
 PSRR_FREQUENCY = 1e3  # Hz, unless the POINT line gives fread
-RAIL_MARGIN = 0.1  # V that a saved node may stray outside VSS and VIN
+RAIL_MARGIN = 0.1  # V that a node may stray outside VSS and the highest driven node
+DRIVEN_NODES = ("vin", "vtest", "ref")  # the bench drives these from outside, and the highest bounds the rest
 
 WINDOW_KEYS = ("tsettle", "tstop")
 STEP_KEYS = ("tstep", "tsettle", "tstop", "vlow", "vhigh")
@@ -46,7 +47,7 @@ class Run:
                 self.failures.append(message)
             return None
 
-    def point(self, k, keys=()):
+    def point(self, k, keys=(), listing=True):
         if self.points is None:
             raise PointFailure()
         point = self.points[k]
@@ -55,6 +56,8 @@ class Run:
         missing = [key for key in keys if key not in point.keys]
         if missing:
             raise PointFailure(f"{describe(point)}: POINT line has no {' '.join(missing)}")
+        if listing:
+            check_operating_point(point, self.folder / f"{self.bench}_{k}.op")
         return point
 
     def wave(self, point, name, vectors):
@@ -95,6 +98,28 @@ class Run:
 def describe(point):
     conditions = " ".join(f"{key}={point.keys[key]:g}" for key in ("vin", "iload") if key in point.keys)
     return f"point {point.index}" + (f" ({conditions})" if conditions else "")
+
+
+def check_operating_point(point, path):
+    """Every node of the point's operating point lies between VSS and the highest driven node.
+
+    A false operating point of res_xhigh_po can put an inner node at kilovolts while every saved
+    node looks right, so the whole listing is read, AC benches included.
+    """
+    try:
+        listing = read_initial_solution(path) if path.name == "run.log" else read_op(path)
+    except (WaveError, LogError) as error:
+        raise PointFailure(f"{describe(point)}: {error}") from None
+    nodes = {name: value for name, value in listing.items() if "#" not in name and not name.startswith("@")}
+    driven = [nodes[name] for name in DRIVEN_NODES if name in nodes]
+    if not driven:
+        raise PointFailure(f"{describe(point)}: {path.name} lists no driven node ({', '.join(DRIVEN_NODES)})")
+    top = max(driven)
+    outside = {name: value for name, value in nodes.items() if value < -RAIL_MARGIN or value > top + RAIL_MARGIN}
+    if outside:
+        name = max(outside, key=lambda node: abs(outside[node]))
+        raise PointFailure(f"{describe(point)}: operating point has {name} at {outside[name]:.4g} V with the "
+                           f"highest driven node at {top:.4g} V, outside the rails ({len(outside)} nodes outside)")
 
 
 def check_rails(point, wave):
@@ -239,9 +264,13 @@ def step(run):
             "reentry_us": worst([figure(r.get("reentry"), 1e6) for r in responses[1:]])}
 
 
-def loop_gain(run):
-    point, voltage_run = run.ac(0, "loop_0_v.dat", ("v(x)", "i(vprobe)"))
-    point, current_run = run.ac(0, "loop_0_i.dat", ("v(x)", "i(vprobe)"))
+def probe_loop_gain(run, k, stem):
+    """Point k's loop gain from the two Tian probe runs stem_v.dat and stem_i.dat.
+
+    Returns the phase margin in degrees, the crossover in Hz and the gain margin in dB.
+    """
+    point, voltage_run = run.ac(k, f"{stem}_v.dat", ("v(x)", "i(vprobe)"))
+    point, current_run = run.ac(k, f"{stem}_i.dat", ("v(x)", "i(vprobe)"))
     freq = voltage_run.scale
     if len(current_run.scale) != len(freq) or not np.allclose(current_run.scale, freq, rtol=1e-9):
         raise PointFailure(f"{describe(point)}: the two probe runs have different frequencies")
@@ -255,17 +284,20 @@ def loop_gain(run):
     # unwrapping cannot tell a fast phase swing from a wrap once a step nears 180 degrees
     step = np.abs(np.diff(measure.phase_deg(gain)))
     if step.max() > PHASE_STEP_LIMIT:
-        k = int(step.argmax())
-        raise PointFailure(f"{describe(point)}: phase moves {step[k]:.0f} degrees between {freq[k]:.3g} and "
-                           f"{freq[k + 1]:.3g} Hz, too coarse a sweep to follow")
+        j = int(step.argmax())
+        raise PointFailure(f"{describe(point)}: phase moves {step[j]:.0f} degrees between {freq[j]:.3g} and "
+                           f"{freq[j + 1]:.3g} Hz, too coarse a sweep to follow")
     ugf = measure.unity_gain_frequency(freq, gain)
     if np.isnan(ugf):
         magnitude = np.abs(gain)
         raise PointFailure(f"{describe(point)}: |T| never falls through 1 from {freq[0]:.3g} to "
                            f"{freq[-1]:.3g} Hz (|T| from {magnitude.min():.3g} to {magnitude.max():.3g})")
-    return {"pm_deg": measure.phase_margin(freq, gain),
-            "ugf_khz": ugf * 1e-3,
-            "gain_margin_db": measure.gain_margin_db(freq, gain)}
+    return measure.phase_margin(freq, gain), ugf, measure.gain_margin_db(freq, gain)
+
+
+def loop_gain(run):
+    margin, ugf, gain_margin = probe_loop_gain(run, 0, "loop_0")
+    return {"pm_deg": margin, "ugf_khz": ugf * 1e-3, "gain_margin_db": gain_margin}
 
 
 def loop(run):
@@ -289,6 +321,93 @@ def psrr(run):
     return {"psrr_db": figure(run.attempt(supply_rejection))}
 
 
+# WELL BIAS
+
+WELL_POINTS = 11
+WELL_IDLE_LOAD = 100e-6  # A; up to this load NW must sit at VIN
+WELL_VECTORS = ("v(vout)", "v(vin)", "v(xdut.xcore.nw)", "v(xdut.xcore.na)", "i(ejnw)")
+
+
+def well_point(run, k):
+    """Settled load, forward bias VIN - NW, clamp reference VIN - NA and array junction current."""
+    point, wave = run.tran(k, WINDOW_KEYS + ("iload",), WELL_VECTORS)
+    start, stop = point.keys["tsettle"], point.keys["tstop"]
+    mean = {name: measure.time_mean(wave.scale, wave[name], start, stop) for name in WELL_VECTORS}
+    # the copy's body current flows from VIN through the forward-biased junctions into NW
+    return {"iload": point.keys["iload"],
+            "bias": mean["v(vin)"] - mean["v(xdut.xcore.nw)"],
+            "reference": mean["v(vin)"] - mean["v(xdut.xcore.na)"],
+            "junction": mean["i(ejnw)"]}
+
+
+def well(run):
+    points = [run.attempt(well_point, k) for k in range(WELL_POINTS)]
+    if any(point is None for point in points):
+        return dict.fromkeys(("idle_bias_mv", "forward_bias_v", "clamp_reference_v", "clamp_excess_mv",
+                              "junction_ua"), float("nan"))
+    idle = [point["bias"] for point in points if point["iload"] <= WELL_IDLE_LOAD]
+    if not idle:
+        run.failures.append(f"well: no point at or below {WELL_IDLE_LOAD * 1e6:g} uA")
+    deepest = max(points, key=lambda point: point["bias"])
+    return {"idle_bias_mv": worst(idle) * 1e3 if idle else float("nan"),
+            "forward_bias_v": deepest["bias"],
+            "clamp_reference_v": deepest["reference"],
+            "clamp_excess_mv": worst([point["bias"] - point["reference"] for point in points]) * 1e3,
+            "junction_ua": worst([point["junction"] for point in points]) * 1e6}
+
+
+def initial_solution(run):
+    point = run.point(0, listing=False)
+    check_operating_point(point, run.folder / "run.log")
+
+
+def selftest(run):
+    """No figures of its own: the deck prints them, and this checks its operating point."""
+    run.attempt(initial_solution)
+    return {}
+
+
+# LOAD-SINK FOLLOWER
+
+SINK_LOOP_POINTS = (0, 1)  # Tian probe runs at code 15 and code 0
+SINK_POWERUP_POINTS = (2, 3)  # VTEST edges at code 0 and code 15
+SINK_BAND = 0.01  # settling band about the follower node's final value, a fraction of it
+SINK_REF_ERROR = 0.05  # largest distance of the settled follower node from REF, a fraction of REF
+SINK_NODE = "v(xsink.rs)"
+
+
+def sink_settling(run, k):
+    """Time from the start of the VTEST edge until the follower node stays within 1% of its final value."""
+    point, wave = run.tran(k, ("vref", "tedge", "tsettle", "tstop"), vectors=(SINK_NODE,), settle=False)
+    keys = point.keys
+    time, node = wave.scale, wave[SINK_NODE]
+    final = measure.time_mean(time, node, keys["tsettle"], keys["tstop"])
+    if not abs(final - keys["vref"]) < SINK_REF_ERROR * keys["vref"]:
+        raise PointFailure(f"{describe(point)}: follower node ends at {final:.4g} V with REF at {keys['vref']:g} V")
+
+    # the final window itself must hold still, well inside the band
+    drift = measure.slope(time, node, keys["tsettle"], keys["tstop"]) * (keys["tstop"] - keys["tsettle"])
+    swing = measure.ripple(time, node, keys["tsettle"], keys["tstop"])
+    if not max(abs(drift), swing) < SINK_BAND * final / 4:
+        raise PointFailure(f"{describe(point)}: follower node not settled from {keys['tsettle']:.4g} s on "
+                           f"(drift {drift * 1e3:.3g} mV, swing {swing * 1e3:.3g} mV)")
+    band = SINK_BAND * final
+    settling = measure.reentry_time(time, node, keys["tedge"], final - band, final + band)
+    if np.isnan(settling):
+        raise PointFailure(f"{describe(point)}: follower node ends outside 1% of its final value")
+    return settling
+
+
+def sinkloop(run):
+    loops = [run.attempt(probe_loop_gain, k, f"sinkloop_{k}") or (float("nan"),) * 3 for k in SINK_LOOP_POINTS]
+    margins, ugfs, gain_margins = zip(*loops)
+    settling = [figure(run.attempt(sink_settling, k), 1e6) for k in SINK_POWERUP_POINTS]
+    return {"pm_deg": float(np.min(margins)),
+            "ugf_mhz": float(np.min(ugfs)) * 1e-6,
+            "gain_margin_db": float(np.min(gain_margins)),
+            "settle_us": worst(settling)}
+
+
 BENCHES = {
     "typ": (1, typ),
     "reg": (20, reg),
@@ -300,6 +419,9 @@ BENCHES = {
     "startup": (1, startup),
     "startslow": (1, startup),
     "psrr": (1, psrr),
+    "well": (WELL_POINTS, well),
+    "sinkloop": (4, sinkloop),
+    "selftest": (1, selftest),
 }
 
 
@@ -328,7 +450,7 @@ def main(argv=None):
         print(message, file=sys.stderr)
     # signoff quotes the last line, so it carries the first cause
     cause = run.failures[0] if run.failures else f"{args.bench}: no cause recorded"
-    print(f"{', '.join(missed) or 'no figure'} printed as nan; {cause}", file=sys.stderr)
+    print(f"{', '.join(missed)} printed as nan; {cause}" if missed else cause, file=sys.stderr)
     return 1
 
 

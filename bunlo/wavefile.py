@@ -8,6 +8,7 @@ import numpy as np
 FAILURE_PATTERNS = ("simulation(s) aborted", "timestep too small", "transient op failed")
 
 NUMBER = re.compile(r"^[-+]?\d\.\d+e[-+]\d{2,3}$")
+LISTING_LINE = re.compile(r"^(\S+) = (\S+)$")
 
 
 class WaveError(ValueError):
@@ -40,18 +41,23 @@ class Point:
 
 # DATA FILES
 
-def read(path):
-    """Read a file written by wrdata under wr_singlescale and wr_vecnames."""
-    path = Path(path)
+def text_of(path):
+    """A whole ngspice output file, which must exist, hold something and end its last line."""
     if not path.is_file():
         raise WaveError(f"{path.name}: missing")
     text = path.read_text(errors="replace")
     if not text.strip():
         raise WaveError(f"{path.name}: empty")
-    # wrdata ends every row with a newline, so a file without one was cut short
+    # ngspice ends every row with a newline, so a file without one was cut short
     if not text.endswith("\n"):
         raise WaveError(f"{path.name}: cut short (no newline at the end)")
+    return text
 
+
+def read(path):
+    """Read a file written by wrdata under wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    text = text_of(path)
     lines = [line.split() for line in text.splitlines() if line.strip()]
     names = lines[0]
     if NUMBER.match(names[0]):
@@ -93,6 +99,57 @@ def read(path):
         else:
             vectors[name] = data[:, position]
     return Wave(path, names[0], data[:, 0], vectors)
+
+
+# OPERATING POINT
+
+def read_op(path):
+    """Read the listing that 'print all > FILE' writes after 'op': one 'name = value' a line."""
+    path = Path(path)
+    text = text_of(path)
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = LISTING_LINE.match(line.strip())
+        if not match or not NUMBER.match(match.group(2)):
+            raise WaveError(f"{path.name}: line {number} '{line.strip()}' is not 'name = number'")
+        name, value = match.groups()
+        if name in values:
+            raise WaveError(f"{path.name}: {name} listed twice")
+        values[name] = float(value)
+    return values
+
+
+def read_initial_solution(path):
+    """Node voltages of the first 'Initial Transient Solution' table in an ngspice log."""
+    path = Path(path)
+    if not path.is_file():
+        raise LogError(f"{path.name}: missing")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        start = next(k for k, line in enumerate(lines) if line.strip() == "Initial Transient Solution")
+    except StopIteration:
+        raise LogError(f"{path.name}: no initial transient solution") from None
+
+    # a rule line, a blank line and the Node/Voltage heading come before the rows
+    if [line.split() for line in lines[start + 3:start + 5]] != [["Node", "Voltage"], ["----", "-------"]]:
+        raise LogError(f"{path.name}: initial transient solution without its Node and Voltage heading")
+    values = {}
+    for number, line in enumerate(lines[start + 5:], start=start + 6):
+        if not line.strip():
+            break
+        words = line.split()
+        try:
+            value = float(words[1]) if len(words) == 2 else float("nan")
+        except ValueError:
+            value = float("nan")
+        if not np.isfinite(value):
+            raise LogError(f"{path.name} line {number}: '{line.strip()}' is not a node and its voltage")
+        values[words[0]] = value
+    if not values:
+        raise LogError(f"{path.name}: initial transient solution is empty")
+    return values
 
 
 # LOG

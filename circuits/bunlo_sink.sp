@@ -1,7 +1,17 @@
 .subckt bunlo_sink VOUT VSS VTEST REF C0 C1 C2 C3
 
 * AMPLIFIER BIAS
-xrb pbias VSS VSS sky130_fd_pr__res_xhigh_po w=0.5 l=100                          $ about 460 kohm, 1.3 uA at typical
+* Ten 46.4 kohm units in series, 464 kohm and 1.3 uA at typical.
+xrb1 pbias rb1 VSS sky130_fd_pr__res_high_po w=0.35 l=45.64
+xrb2 rb1 rb2 VSS sky130_fd_pr__res_high_po w=0.35 l=45.64
+xrb3 rb2 rb3 VSS sky130_fd_pr__res_high_po w=0.35 l=45.64
+xrb4 rb3 rb4 VSS sky130_fd_pr__res_high_po w=0.35 l=45.64
+xrb5 rb4 rb5 VSS sky130_fd_pr__res_high_po w=0.35 l=45.64
+xrb6 rb5 rb6 VSS sky130_fd_pr__res_high_po w=0.35 l=45.64
+xrb7 rb6 rb7 VSS sky130_fd_pr__res_high_po w=0.35 l=45.64
+xrb8 rb7 rb8 VSS sky130_fd_pr__res_high_po w=0.35 l=45.64
+xrb9 rb8 rb9 VSS sky130_fd_pr__res_high_po w=0.35 l=45.64
+xrb10 rb9 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=45.64
 xpb pbias pbias VTEST VTEST sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * REFERENCE FOLLOWER
@@ -17,7 +27,7 @@ xnd nd amp rs VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 as=23.2 ad=23.2 ps=160.
 * UNIT CURRENT
 * REF across a 300 ohm/sq poly resistor. The unit spreads about 1.3 over the corners, where one
 * taken from VTEST would spread 2.5.
-xru rs VSS VSS sky130_fd_pr__res_high_po w=1 l=72                                 $ about 24 kohm, 12.5 uA unit at typical
+xru rs VSS VSS sky130_fd_pr__res_high_po w=1.41 l=102                              $ about 24 kohm, 12.5 uA unit at typical
 xpm0 nd nd VTEST VTEST sky130_fd_pr__pfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58    $ wide, so nd stays above rs at 1.6 V
 xpm1 vb nd VTEST VTEST sky130_fd_pr__pfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58
 xnr vb vb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58

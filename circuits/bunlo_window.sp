@@ -1,7 +1,19 @@
 .subckt bunlo_window VTEST VSS VOUT VWH VWL OKH OKL
 
 * BIAS
-xrb VTEST nbias VSS sky130_fd_pr__res_xhigh_po w=0.5 l=120                        $ about 480 kohm, 2 uA at typical
+* Twelve 46.4 kohm units in series, 556 kohm and 2 uA at typical.
+xrb1 VTEST rb1 VSS sky130_fd_pr__res_high_po w=0.35 l=45.64
+xrb2 rb1 rb2 VSS sky130_fd_pr__res_high_po w=0.35 l=45.64
+xrb3 rb2 rb3 VSS sky130_fd_pr__res_high_po w=0.35 l=45.64
+xrb4 rb3 rb4 VSS sky130_fd_pr__res_high_po w=0.35 l=45.64
+xrb5 rb4 rb5 VSS sky130_fd_pr__res_high_po w=0.35 l=45.64
+xrb6 rb5 rb6 VSS sky130_fd_pr__res_high_po w=0.35 l=45.64
+xrb7 rb6 rb7 VSS sky130_fd_pr__res_high_po w=0.35 l=45.64
+xrb8 rb7 rb8 VSS sky130_fd_pr__res_high_po w=0.35 l=45.64
+xrb9 rb8 rb9 VSS sky130_fd_pr__res_high_po w=0.35 l=45.64
+xrb10 rb9 rb10 VSS sky130_fd_pr__res_high_po w=0.35 l=45.64
+xrb11 rb10 rb11 VSS sky130_fd_pr__res_high_po w=0.35 l=45.64
+xrb12 rb11 nbias VSS sky130_fd_pr__res_high_po w=0.35 l=45.64
 xnb nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * HIGH COMPARATOR

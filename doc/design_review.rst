@@ -7,6 +7,10 @@ plan was fixed before the first circuit was written, and no requirement was ease
 reading of the plan, also by hand, added the cases R1 to R3, which held for the plan and are
 fixed in the first circuit.
 
+The first cut was then read netlist by netlist and simulated on the project's benches and on
+short decks at conditions the benches did not reach. That review added R4 to R9. Each case was
+rerun here before its fix, and the fix is covered by the row or run named beside it.
+
 Each finding below names the bench or test that covers it. Rows are the specification's unless
 marked as our own.
 
@@ -104,3 +108,61 @@ marked as our own.
        static VIN, with no use of dVIN/dt.
      - startslow bench, VIN ramped over 100 ms from the zero-current state; own row startslow
        at every corner
+   * - R4
+     - serious
+     - Fast corner, 200 to 1 uA release, 30 mismatch samples: in 6 samples VOUT was still at
+       0.946 to 0.952 V 200 us after the release. The release trip sat near 0.942 V with several
+       mV of sigma, above the 0.917 V light-load VOUT, and below the trip VOUT fell at only about
+       40 mV/ms.
+     - RELEASE_FIX
+     - step bench over 30 mismatch samples at fast; own rows overshoot_mc and reentry_mc
+   * - R5
+     - serious
+     - ss, 70 C, VIN 1.5 V, 10 uA: the operating point put the driver's source at 64 MV, G at
+       VIN and VOUT at -0.43 V, and the transient did not finish in 20 minutes. With a 90 kOhm
+       load at ss, 0 C the divider settled with FB at 2.5 kV. Only the saved nodes were checked,
+       and the AC benches saved none.
+     - The bias, driver and booster degeneration and well threshold resistors are res_high_po
+       in series units of 0.35 um, with their resistance at 27 C kept, and so are the sink and
+       window bias resistors. The divider stays res_xhigh_po, and every bench starts it from its
+       regulated levels with a nodeset. Every point of every bench writes its whole
+       operating-point listing (the selftest, whose co-simulated controller runs once a session,
+       reads the initial transient solution from its log), and the point fails if any node lies
+       outside VSS to the highest driven node (VIN, VTEST or REF) by more than 0.1 V.
+     - pytest cases with a node planted at 64 MV and at 2.5 kV in a transient and an AC listing;
+       the crossings run at ss, 70 C, VIN 1.0 and 1.5 V
+   * - R6
+     - moderate
+     - Under the kit's combined models a res_xhigh_po carries the same current at 0, 25 and
+       70 C, so every figure at 0 and 70 C that rests on a bias or degeneration resistor was off
+       by about 12 to 25 % of current.
+     - The change of R5. res_high_po keeps its temperature coefficients (tc1 = 0.51e-3/K), so
+       the bias now follows the device that is drawn. The rows at 0 and 70 C were rerun (see the
+       regulator notes, section Resistor change).
+     - ignd, mc, loop and well rows after the change; the crossings run
+   * - R7
+     - moderate
+     - The kit's generators draw poly resistors only at 0.35, 0.69, 1.41, 2.85 and 5.73 um wide
+       and MIM plates of at most 30 by 30 um. The sink and window bias resistors were 0.5 um
+       wide, the sink unit resistor 1 um, and Cc, the well MIM and the booster MIM were single
+       plates of 141, 60 and 32 um.
+     - Resistors at 0.35 um (bias) and 1.41 um (sink unit) with their resistance kept. Cc is 22
+       plates of 30 by 30 um, the well MIM four, the booster MIM two of 22.6 by 22.6 um, each its
+       own instance.
+     - selftest rows at slow and fast (sink full scale 169.4 and 219.6 uA); lvs of the drawn core
+   * - R8
+     - moderate
+     - The well and clamp table in the regulator notes came from decks that were not kept.
+     - A kept well bench: VIN 1.0 V, resistive loads from 1 uA to 2 mA (past the drive limit),
+       each a fresh settled run, with VIN - NW, the clamp reference VIN - NA and the array's
+       junction current read from a copy of its junctions driven by the array's own VIN, VOUT and
+       NW.
+     - own rows well_idle, well_junction and well_clamp at every corner, 0 and 70 C; the
+       regulator notes' well table
+   * - R9
+     - moderate
+     - The load sink's reference follower is a feedback amplifier whose stability was shown
+       nowhere, and a code step does not excite it.
+     - A sink loop bench: Tian loop gain at code 0 and 15 with the unit mirror as its load, and
+       the follower's settling after VTEST powers up with REF present.
+     - own rows sink_follower_pm and sink_follower_settle at every corner

@@ -43,6 +43,33 @@ d_cosim time reversal
    back by less than 1 ns at clock edges, which voids the run. The controller now uses a
    10 ns / 10 ns timescale, far below the 10 us clock.
 
+Operating-point listing hidden by an earlier save
+   A ``save`` list from an earlier point of a sweep stays in force, so ``print all`` after the
+   next ``op`` listed only ``all = 1.2``. Every point now clears it with ``delete all`` before
+   its ``op``, and a listing with no driven node fails.
+
+Separate operating point stopped the co-simulated controller
+   Icarus runs once in an ngspice session. An ``op`` ahead of the selftest's transient used it
+   up ("This VVP simulation has already run and can not be reused"), and the transient ran
+   without a controller. The selftest takes its listing from the log's initial transient
+   solution instead.
+
+Start-up listing bounded by VIN alone
+   At the start of the start-up ramps VIN is 0 V while the 0.3 V reference is already driven,
+   so a check against VIN alone failed every start-up point. The bound is the highest node the
+   bench drives (VIN, VTEST or REF).
+
+Well staircase far from steady state
+   A staircase of 100 us load levels showed NW 110 to 210 mV below VIN at 10 and 100 uA at
+   slow. The G-gated pull-down had pumped it down on each step, and the 20 nA pull-up restores
+   7.2 pF at only about 3 mV/ms. Each load is now a fresh run from its operating point, where
+   NW sits at VIN up to 100 uA.
+
+Sink follower loop not reachable inside a cell
+   ngspice cannot open a wire inside a subcircuit, so the follower's loop-gain points run on a
+   copy of ``bunlo_sink`` in the deck with the feedback gate brought out. A pytest case fails
+   if the copy drifts from the cell.
+
 Test domain
 -----------
 
@@ -58,6 +85,11 @@ Sink input pair headroom
 Hysteresis device out of the model's range
    An nfet_01v8 of 0.42/20 stops at ss with "Pclm not positive", and L = 30 um has no model bin
    (20 um is the longest). Two 0.5/12 devices in series replace it.
+
+Window bias resistor comment
+   The window's bias resistor comment said 480 kOhm, where the 0.5 by 120 um res_xhigh_po was
+   556 kOhm at typical (2.04 uA). It is now twelve 0.35 um res_high_po units of 556 kOhm, and
+   the comment says so.
 
 Comparator delay
    An 80 um² second-stage gate on the first-stage output gave 1.9 us of delay. At 5 um² the
@@ -138,3 +170,27 @@ False operating point of a floating xhigh_po
    samples and several regulation points. The cap device is now a cascode above the driver so
    the resistor returns to VSS, and Rz is high_po. The transient benches now save G, DRV and
    NW with VIN, and the measurement fails a point where any of them leaves the rails.
+
+
+Clamp past the replica reference when hot
+   The well bench at VIN 1.0 V showed NW pulled up to 42.6 mV past the clamp reference NA at
+   ss, 70 C, past the drive limit (17 and 31 mV at ff and tt, 70 C), where the architecture
+   asks the clamp to hold VIN - NW at or below the replica's junction voltage. The array's
+   junction current stays within its budget there (0.197 uA against 0.3 uA). Hot, the
+   reference diode's Vgs puts VB within about 0.1 V of VIN, its PMOS feed falls into triode,
+   and the reference current drops from 7.5 to 1.1 nA, while the follower must carry about
+   60 nA of the 270 nA pull-down. Three attempts were made on copies of the core:
+
+   1. A wider or shorter follower (60/1, 120/1, 120/2 against 30/4). The excess at ss, 70 C
+      fell to 27, 13 and 19 mV, and the drive at ss, 0 C fell with it.
+   2. A reference diode of 12/1 with the follower kept at ten times it (120/1). The reference
+      current rose to 4.7 nA and the junction current fell to 0.113 uA, but NA moved with it
+      and the excess stayed at 38.6 mV.
+   3. Attempt 2 with the reference fed at about 60 nA (a 67 nA sink). NW stayed 29 mV or more
+      above NA at every corner and temperature, with 0.148 uA of junction current. The replica
+      junction then carries the difference of the NMOS sink and a PMOS feed that falls into
+      triode when hot (30 of 60 nA at ss, 70 C), so its reference density is neither set nor
+      tracked, and the change was not kept.
+
+   The own row well_clamp stays in the pending list with its figure. A clamp whose reference
+   diode current does not pass through NA is the next step.

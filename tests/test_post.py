@@ -8,20 +8,9 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from bunlo import post
-from cases.synthetic import point_line, pulse_wave, run_deck, settling, write_log, write_wave
+from cases.synthetic import GOOD_OP, figures_of, point_line, pulse_wave, run_deck, settling, write_log, write_op, write_wave
 
 ROOT = Path(__file__).resolve().parents[1]
-
-
-def figures_of(bench, folder, capsys):
-    code = post.main([bench, "--dir", str(folder)])
-    captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return code, figures, captured.err
 
 
 def tran_folder(folder, bench, levels, tstop=3e-4, tsettle=2.5e-4, drift=0.0):
@@ -132,6 +121,96 @@ def test_node_above_vin_fails(tmp_path, capsys):
             assert code == 0 and figures["vout_v"] == pytest.approx(0.9, abs=1e-5)
         else:
             assert code == 1 and np.isnan(figures["vout_v"]) and "v(xdut.g)" in err and "outside the rails" in err
+
+
+# OPERATING POINT
+
+# the false operating point met at ss, 70 C, VIN 1.5 V, 10 uA: driver source at 64 MV, booster source at 5 kV,
+# VOUT below ground, while VIN and the gate look plausible
+FALSE_OP = GOOD_OP | {"vin": 1.5, "xdut.xota.sd": 64e6, "xdut.xota.sb": 5e3, "vout": -0.43, "xdut.g": 1.5}
+
+
+def test_operating_point_at_kilovolts_fails_a_transient(tmp_path, capsys):
+    folder = tran_folder(tmp_path, "typ", [0.9])
+    write_op(folder / "typ_0.op", FALSE_OP)
+    code, figures, err = figures_of("typ", folder, capsys)
+    assert code == 1 and np.isnan(figures["vout_v"])
+    assert "operating point has xdut.xota.sd at 6.4e+07 V with the highest driven node at 1.5 V" in err
+    assert "(3 nodes outside)" in err
+
+
+def test_operating_point_at_kilovolts_fails_an_ac_bench(tmp_path, capsys):
+    folder = run_deck("loop_rc.sp", tmp_path)
+    listing = (folder / "loop_0.op").read_text()
+    (folder / "loop_0.op").write_text(listing.replace("n3 = 0.000000e+00", "n3 = 2.500000e+03"))
+    code, figures, err = figures_of("loop", folder, capsys)
+    assert code == 1 and np.isnan(figures["pm_deg"]) and "operating point has n3 at 2500 V" in err
+
+
+@pytest.mark.parametrize("node, value, good", [("xdut.g", 1.29, True), ("xdut.g", 1.31, False),
+                                               ("vout", -0.09, True), ("vout", -0.11, False)])
+def test_operating_point_rail_margin(tmp_path, capsys, node, value, good):
+    folder = tran_folder(tmp_path, "typ", [0.9])
+    write_op(folder / "typ_0.op", GOOD_OP | {node: value})
+    code, _, err = figures_of("typ", folder, capsys)
+    assert (code == 0) == good, err
+
+
+def test_operating_point_at_start_up_bounded_by_reference(tmp_path, capsys):
+    # VIN starts at 0 V while the 0.3 V reference is already driven
+    folder = tran_folder(tmp_path, "typ", [0.9])
+    write_op(folder / "typ_0.op", {"vin": 0.0, "ref": 0.3, "refsrc": 0.3, "vout": 1e-3})
+    assert figures_of("typ", folder, capsys)[0] == 0
+    write_op(folder / "typ_0.op", {"vin": 0.0, "refsrc": 0.3, "vout": 1e-3})
+    code, _, err = figures_of("typ", folder, capsys)
+    assert code == 1 and "refsrc at 0.3 V with the highest driven node at 0 V" in err
+
+
+def test_operating_point_bounded_by_test_supply(tmp_path, capsys):
+    # the test domain runs at 1.8 V above a 1.2 V VIN; without vtest in the listing the same node fails
+    folder = tran_folder(tmp_path, "typ", [0.9])
+    write_op(folder / "typ_0.op", GOOD_OP | {"vtest": 1.8, "xdut.xsink.nd": 1.75})
+    assert figures_of("typ", folder, capsys)[0] == 0
+    write_op(folder / "typ_0.op", GOOD_OP | {"xdut.xsink.nd": 1.75})
+    code, _, err = figures_of("typ", folder, capsys)
+    assert code == 1 and "xdut.xsink.nd at 1.75 V" in err
+
+
+def test_operating_point_missing_or_without_supply_fails(tmp_path, capsys):
+    folder = tran_folder(tmp_path, "typ", [0.9])
+    (folder / "typ_0.op").unlink()
+    code, figures, err = figures_of("typ", folder, capsys)
+    assert code == 1 and np.isnan(figures["vout_v"]) and "typ_0.op: missing" in err
+    # what 'print all' leaves when an earlier save hid the nodes
+    (folder / "typ_0.op").write_text("all = 1.200000e+00\n")
+    code, _, err = figures_of("typ", folder, capsys)
+    assert code == 1 and "typ_0.op lists no driven node (vin, vtest, ref)" in err
+
+
+def initial_solution_log(folder, nodes):
+    rows = [f"{name:<38}{value:>12g}" for name, value in nodes.items()]
+    text = ["Initial Transient Solution", "--------------------------", "", "Node" + " " * 35 + "Voltage",
+            "----" + " " * 35 + "-------"] + rows + ["", "", point_line("selftest", 0)]
+    Path(folder, "run.log").write_text("\n".join(text) + "\n")
+
+
+def test_selftest_checks_its_initial_solution(tmp_path, capsys):
+    # the co-simulated controller runs once a session, so the listing is the log's initial solution
+    initial_solution_log(tmp_path, GOOD_OP | {"vtest": 1.8, "xdut.xsink.nd": 1.7})
+    code, figures, _ = figures_of("selftest", tmp_path, capsys)
+    assert code == 0 and figures == {}
+    initial_solution_log(tmp_path, FALSE_OP)
+    code, _, err = figures_of("selftest", tmp_path, capsys)
+    assert code == 1 and "operating point has xdut.xota.sd at 6.4e+07 V" in err
+
+
+def test_every_point_of_a_sweep_is_checked(tmp_path, capsys):
+    folder = run_deck("reg_rc.sp", tmp_path)
+    listing = folder / "reg_13.op"
+    listing.write_text(re.sub(r"^vout = .*$", "vout = -4.000000e+00", listing.read_text(), flags=re.M))
+    code, figures, err = figures_of("reg", folder, capsys)
+    assert code == 1 and np.isnan(figures["vout_min_v"]) and "operating point has vout at -4 V" in err
+    assert set(re.findall(r"point (\d+)", err)) == {"13"}
 
 
 def test_point_without_tsettle_fails(tmp_path, capsys):
@@ -418,3 +497,60 @@ def test_command_without_folder_or_with_unknown_bench(tmp_path):
         result = subprocess.run([sys.executable, "-m", "bunlo.post", *arguments], cwd=ROOT, capture_output=True,
                                 text=True, env=environment)
         assert result.returncode == 2 and result.stdout == ""
+
+
+# WELL BIAS
+
+WELL_LOADS = [1e-6, 10e-6, 100e-6, 200e-6, 300e-6, 400e-6, 600e-6, 800e-6, 1e-3, 1.5e-3, 2e-3]
+
+
+def well_folder(folder, biases, references, junctions, drop=None):
+    """One settled point a load at VIN 1.0 V, with NW, NA and the junction current given."""
+    lines = []
+    for k, load in enumerate(WELL_LOADS):
+        time, vout = settling(0.9, 2e-4)
+        flat = np.ones(time.size)
+        vectors = {"v(vout)": vout, "v(vin)": flat, "v(xdut.xcore.nw)": flat * (1 - biases[k]),
+                   "v(xdut.xcore.na)": flat * (1 - references[k]), "i(ejnw)": flat * junctions[k]}
+        if drop and k == drop[0]:
+            del vectors[drop[1]]
+        write_wave(folder / f"well_{k}.dat", "time", time, vectors)
+        lines.append(point_line("well", k, iload=load, tstop=2e-4, tsettle=1.5e-4))
+    write_log(folder, lines)
+    return folder
+
+
+@pytest.mark.parametrize("deepest", [4, 9])
+def test_well_figures_in_either_order(tmp_path, capsys, deepest):
+    biases = [0.0, 0.002, 0.004, 0.14, 0.25, 0.33, 0.44, 0.45, 0.46, 0.45, 0.45]
+    biases[deepest], biases[13 - deepest] = 0.47, biases[deepest]
+    references = [0.49] * 11
+    references[deepest] = 0.40
+    junctions = [-1e-11] * 3 + [1e-9 * k for k in range(8)]
+    junctions[13 - deepest] = 0.25e-6
+    code, figures, _ = figures_of("well", well_folder(tmp_path, biases, references, junctions), capsys)
+    assert code == 0
+    assert figures["idle_bias_mv"] == pytest.approx(4.0, abs=1e-6)
+    assert figures["forward_bias_v"] == pytest.approx(0.47, abs=1e-9)
+    assert figures["clamp_reference_v"] == pytest.approx(0.40, abs=1e-9)
+    assert figures["clamp_excess_mv"] == pytest.approx(70.0, abs=1e-6)
+    assert figures["junction_ua"] == pytest.approx(0.25, abs=1e-9)
+
+
+def test_well_junction_sign(tmp_path, capsys):
+    # reverse leakage of the idle well reads negative and is never the worst
+    biases = [0.0] * 3 + [0.1] * 8
+    junctions = [-3e-9] * 3 + [2e-9] * 8
+    code, figures, _ = figures_of("well", well_folder(tmp_path, biases, [0.49] * 11, junctions), capsys)
+    assert code == 0 and figures["junction_ua"] == pytest.approx(0.002, abs=1e-9)
+    assert figures["clamp_excess_mv"] == pytest.approx(-390.0, abs=1e-6)
+
+
+def test_well_missing_vector_or_point_fails(tmp_path, capsys):
+    folder = well_folder(tmp_path, [0.1] * 11, [0.49] * 11, [1e-9] * 11, drop=(6, "v(xdut.xcore.na)"))
+    code, figures, err = figures_of("well", folder, capsys)
+    assert code == 1 and all(np.isnan(value) for value in figures.values())
+    assert "point 6 (iload=0.0006): well_6.dat has no v(xdut.xcore.na)" in err
+    (folder / "well_10.dat").unlink()
+    code, _, err = figures_of("well", folder, capsys)
+    assert code == 1 and "well_10.dat: missing" in err

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bunlo.wavefile import LogError, WaveError, read, read_points
+from bunlo.wavefile import LogError, WaveError, read, read_initial_solution, read_op, read_points
 from cases.synthetic import point_line, run_deck, write_log, write_wave
 
 
@@ -115,3 +115,57 @@ def test_fewer_points_fail(tmp_path):
 def test_missing_log_fails(tmp_path):
     with pytest.raises(LogError, match="missing"):
         read_points(tmp_path / "run.log", "typ", 1)
+
+
+# OPERATING-POINT LISTINGS
+
+def test_op_listing_from_ngspice(tmp_path):
+    folder = run_deck("reg_rc.sp", tmp_path)
+    listing = read_op(folder / "reg_7.op")
+    # point 7 is VIN 1.1 V and 50 uA: 0.8 VIN - 1.6 kOhm ILOAD
+    assert listing["vin"] == pytest.approx(1.1)
+    assert listing["vout"] == pytest.approx(0.8, abs=1e-9)
+    assert listing["vin#branch"] == pytest.approx(-1.5e-4)
+
+
+GOOD_LISTING = "vin = 1.200000e+00\nvout = 9.000000e-01\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    (GOOD_LISTING[:-1], "cut short"),
+    (GOOD_LISTING + "xdut.g = nan\n", "is not 'name = number'"),
+    (GOOD_LISTING + "xdut.g = 8.0000e-0\n", "is not 'name = number'"),
+    (GOOD_LISTING + "xdut.g 8.000000e-01\n", "is not 'name = number'"),
+    (GOOD_LISTING + "vout = 9.100000e-01\n", "vout listed twice"),
+])
+def test_garbled_op_listing_fails(tmp_path, text, message):
+    (tmp_path / "typ_0.op").write_text(text)
+    with pytest.raises(WaveError, match=message):
+        read_op(tmp_path / "typ_0.op")
+
+
+def test_missing_op_listing_fails(tmp_path):
+    with pytest.raises(WaveError, match="typ_0.op: missing"):
+        read_op(tmp_path / "typ_0.op")
+
+
+# INITIAL TRANSIENT SOLUTION
+
+def test_initial_solution_from_ngspice(supply_run):
+    values = read_initial_solution(supply_run / "run.log")
+    assert values["vin"] == pytest.approx(1.2)
+    assert values["vout"] == pytest.approx(1.071, abs=1e-6)
+    assert values["vin#branch"] == pytest.approx(-129e-6)
+
+
+@pytest.mark.parametrize("cut, message", [
+    (lambda text: text.replace("Initial Transient Solution", "Transient"), "no initial transient solution"),
+    (lambda text: text.replace("Voltage", "Current"), "without its Node and Voltage heading"),
+    (lambda text: text.replace("1.071", "1.07l"), "is not a node and its voltage"),
+    (lambda text: text.replace("1.071", "nan"), "is not a node and its voltage"),
+])
+def test_garbled_initial_solution_fails(supply_run, tmp_path, cut, message):
+    (tmp_path / "run.log").write_text(cut((supply_run / "run.log").read_text()))
+    with pytest.raises(LogError, match=message):
+        read_initial_solution(tmp_path / "run.log")

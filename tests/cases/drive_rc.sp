@@ -10,6 +10,8 @@ iload vout 0 pwl(0 10u 150u 10u 750u 610u)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+op
+print all > mc_0.op
 tran 0.1u 750u
 wrdata mc_0.dat v(vout)
 echo POINT mc 0 iload=1e-5 tsettle=1e-4 tstop=1.5e-4 tramp=1.5e-4 rate=1 tend=7.5e-4

@@ -1,4 +1,7 @@
 Measurement test: three-pole loop of RC sections and VCVS, broken by a Tian probe
+* the supply that bounds the operating-point listing; the loop itself is ideal
+vin vin 0 dc 1.2
+
 rin fb 0 100k
 e1 n1 0 0 fb 100
 r1 n1 n2 1k
@@ -18,6 +21,8 @@ iprobe 0 x dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+op
+print all > loop_0.op
 ac dec 20 1 10meg
 wrdata loop_0_v.dat v(x) i(vprobe)
 alter vprobe ac = 0

@@ -7,6 +7,8 @@ c1 vout 0 5u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+op
+print all > psrr_0.op
 ac dec 7 13 100k
 wrdata psrr_0.dat v(vout) v(vin)
 echo POINT psrr 0 vin=1.2

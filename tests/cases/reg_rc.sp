@@ -26,6 +26,8 @@ foreach vnow 1.0 1.1 1.25 1.5
     else
       alter vrun dc = 0
     end
+    op
+    print all > reg_{$&k}.op
     tran 0.1u 30u
     wrdata reg_{$&k}.dat v(vout)
     echo POINT reg $&k vin=$vnow iload=$inow tstop=3e-5 tsettle=2e-5

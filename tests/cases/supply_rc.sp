@@ -10,6 +10,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set bench = iq
+op
+print all > {$bench}_0.op
 tran 0.1u 200u
 wrdata {$bench}_0.dat v(vout) i(vin)
 echo POINT $bench 0 vin=1.2 iload=1e-5 tstop=2e-4 tsettle=1e-4

@@ -31,8 +31,38 @@ def point_line(bench, k, **keys):
     return " ".join([f"POINT {bench} {k}"] + [f"{name}={value:g}" for name, value in keys.items()])
 
 
+def write_op(path, nodes):
+    """Write an operating-point listing as 'print all > FILE' does after 'op'."""
+    Path(path).write_text("".join(f"{name} = {value:.10e}\n" for name, value in nodes.items()))
+
+
+GOOD_OP = {"vin": 1.2, "vout": 0.9, "xdut.g": 0.8, "vsupply#branch": -1e-6}
+
+
 def write_log(folder, lines):
+    """Write the log and, for each POINT line whose point has none yet, a good operating-point listing."""
     Path(folder, "run.log").write_text("\n".join(["Note: Simulation executed from .control section"] + lines) + "\n")
+    for line in lines:
+        words = line.split()
+        if len(words) >= 3 and words[0] == "POINT":
+            listing = Path(folder, f"{words[1]}_{words[2]}.op")
+            if not listing.exists():
+                write_op(listing, GOOD_OP)
+
+
+# FIGURES
+
+def figures_of(bench, folder, capsys):
+    """Exit code, printed figures and standard error of the measurement command on a folder."""
+    from bunlo import post
+
+    code = post.main([bench, "--dir", str(folder)])
+    captured = capsys.readouterr()
+    figures = {}
+    for line in captured.out.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return code, figures, captured.err
 
 
 # WAVEFORMS
