@@ -34,7 +34,7 @@ rtl: build/selftest/selftest.vvp
 
 # WHILE DESIGNING
 typ: setup rtl
-	$(SIGNOFF) sim $(CONFIG) typ reg step loop --corner typ
+	$(SIGNOFF) sim $(CONFIG) typ reg step loop --corner typ --samples 0
 
 mc: setup rtl
 	$(SIGNOFF) sim $(CONFIG) mc --corner slow --samples $(N) --seed $(SEED) --at vdd=$(VIN)
@@ -69,7 +69,7 @@ layout:
 
 pex: setup layout
 	$(SIGNOFF) extract signoff/bunlo_core.toml bunlo_core
-	$(SIGNOFF) sim $(CONFIG) typ step loop --corner typ
+	$(SIGNOFF) sim $(CONFIG) typ step loop --corner typ --samples 0
 
 # NOT BUILT YET
 model datasheet:

@@ -114,7 +114,12 @@ marked as our own.
        0.946 to 0.952 V 200 us after the release. The release trip sat near 0.942 V with several
        mV of sigma, above the 0.917 V light-load VOUT, and below the trip VOUT fell at only about
        40 mV/ms.
-     - RELEASE_FIX
+     - The strong G pull-up is 540 times the G-gated replica copy (was 400), so at ff the pass
+       carries about the load current when the comparator releases and VOUT does not rebound.
+       A latch set with the comparator keeps 20 to 30 nA from the bias flowing into G below the
+       trip, and clears only once the driver carries about 30 nA, that is once the loop has VOUT
+       back at its light-load level. The dump stays with the comparator. Under mismatch at typ
+       and slow the release can still fall into a 40 us cycle, which is listed as open.
      - step bench over 30 mismatch samples at fast; own rows overshoot_mc and reentry_mc
    * - R5
      - serious

@@ -6,6 +6,11 @@ Each entry is a failure met while building Bunlo, with its cause and the fix.
 Benches and measurement
 -----------------------
 
+False operating point of the divider in the step bench
+   In one mismatch sample the step bench settled its first point with VOUT at 2.37 V, the
+   divider's res_xhigh_po false state. Every regulator bench now starts the divider from its
+   regulated levels with a nodeset.
+
 Drive sweep on a false operating point
    The first mc bench took the drive margin from a DC sweep of the load. At 0 uA the operating
    point settled in the bias's zero-current state (VOUT near 0 V), and a point at 20 uA fell to
@@ -192,5 +197,60 @@ Clamp past the replica reference when hot
       triode when hot (30 of 60 nA at ss, 70 C), so its reference density is neither set nor
       tracked, and the change was not kept.
 
-   The own row well_clamp stays in the pending list with its figure. A clamp whose reference
-   diode current does not pass through NA is the next step.
+   The replica's drain then moved to VOUT (see Replica junction with source and drain on one
+   net), which brought the excess at ss, 70 C to 19.9 mV. The own row well_clamp stays in the
+   pending list with its figure. A clamp whose reference diode current does not pass through
+   NA is the next step.
+
+Release hung below the trip under mismatch
+   At ff, 70 C, 6 of 30 mismatch samples left VOUT above the window 200 us after a 200 to 1 uA
+   release. While the comparator is tripped, the pull-up on G only balances the current that
+   VOUT's fall drags through Cc, so the pass keeps about 1.4 uA, more than the light load. When
+   the comparator releases, the dump stops, VOUT rebounds by 5 to 15 mV, and below the trip only
+   the replica's few nA lift G against Cc (about 40 mV/ms). The trip sits 34 mV above the
+   light-load VOUT with about 9.5 mV sigma. The strong pull-up is now 540 times the replica copy,
+   and a latched hold of 20 to 30 nA keeps G rising until the driver current shows the loop has
+   caught VOUT. Four tries failed on the way:
+
+   - Latching the whole release path until the driver recovered pulled G past its light-load
+     level, and VOUT went back up to 0.945 V and hung.
+   - A strong pull-up of 1600 times the copy drove G about 100 mV above its light-load level.
+   - A latched pull-up proportional to the pass current was weakest at ff, where it is needed
+     most, and left VOUT moving 0.16 mV/us 180 us after the release at ss.
+   - A strong ratio of 600 left the ss release unsettled (0.104 mV/us), and a 12 nA hold left
+     one fast sample re-entering at 62 us.
+
+Release cycle under mismatch at typ and slow
+   Under mismatch the loop's catch at light load overshoots by 20 to 35 mV, and a sample whose
+   trip sits within that distance of its light-load VOUT trips again, in a 40 us cycle between
+   0.90 and 0.945 V. The step bench's release point fails its settle check in 4 of 30 samples at
+   typ and 11 of 30 at slow (2 and 4 before the hold). No row runs these samples yet, and the
+   pending list carries the case.
+
+Layout
+------
+
+Trunks without their top via
+   The metal2 risers had a via2 at the channel end only, so G, NW, NA and ND were split and LVS
+   failed. Each riser now has a via2 at both ends.
+
+Metal1 area on unused gate pads
+   The generator's poly-contact pad on a 0.18 um gate is 0.29 by 0.23 um, under the 0.083 um2
+   minimum area of metal1 (38 KLayout and 114 Magic errors). Pads that nothing joins are widened
+   to 0.29 by 0.32 um.
+
+Source fed only through the well
+   The G-gated pull-down's source was tied to its own ring, which reached the array's rings only
+   through the NW well, and sign-off counts such a source as open. A local-interconnect bridge
+   joins the two rings.
+
+Replica junction with source and drain on one net
+   With every contact of the clamp's junction replica on VIN, Magic gave that device the whole
+   VIN diffusion as its junction (61.8 um2 and 439 um against 3.48 and 24.58). The replica's
+   drain now goes to VOUT, as a pass unit's does, so it copies both junctions of a unit and is
+   extracted with its drawn areas. On the schematic this also moved the clamp's excess at ss,
+   70 C from 42.6 to 19.9 mV.
+
+Wire loads in the drawn core
+   LVS cannot match ideal capacitors, so the core's estimated wire loads left the schematic when
+   the layout was drawn. Every regulator bench now simulates the extracted core.
