@@ -154,7 +154,8 @@ marked as our own.
      - Resistors at 0.35 um (bias) and 1.41 um (sink unit) with their resistance kept. Cc is 22
        plates of 30 by 30 um, the well MIM four, the booster MIM two of 22.6 by 22.6 um, each its
        own instance.
-     - selftest rows at slow and fast (sink full scale 169.4 and 219.6 uA); lvs of the drawn core
+     - selftest rows at slow and fast (sink full scale 169.4 and 219.6 uA in the sign-off run of
+       2026-12-25); lvs of the drawn core
    * - R8
      - moderate
      - The well and clamp table in the regulator notes came from decks that were not kept.

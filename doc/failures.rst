@@ -2,6 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while building Bunlo, with its cause and the fix.
+Its figures come from the runs made while each failure was found, on the schematic or, once
+the core was drawn, on the extracted core. Those runs were scratch decks and are not kept
+unless an entry names a bench.
 
 Benches and measurement
 -----------------------
@@ -63,6 +66,12 @@ Start-up listing bounded by VIN alone
    At the start of the start-up ramps VIN is 0 V while the 0.3 V reference is already driven,
    so a check against VIN alone failed every start-up point. The bound is the highest node the
    bench drives (VIN, VTEST or REF).
+
+Design-time targets ran the mismatch rows
+   ``make pex`` and ``make typ`` ran ``signoff sim`` with ``--corner typ``, which puts every
+   row on that corner, so the 30-sample release rows ran at typ too. Four samples fell into the
+   release cycle and the target failed after 105 s. Both targets now run ``--samples 0``, since
+   they show the nominal figures at one corner. The release cycle stays listed as open.
 
 Well staircase far from steady state
    A staircase of 100 us load levels showed NW 110 to 210 mV below VIN at 10 and 100 uA at
@@ -219,6 +228,13 @@ Release hung below the trip under mismatch
      most, and left VOUT moving 0.16 mV/us 180 us after the release at ss.
    - A strong ratio of 600 left the ss release unsettled (0.104 mV/us), and a 12 nA hold left
      one fast sample re-entering at 62 us.
+
+Loop margin at ss with low passives
+   ``make crossings`` gave 44.9 deg at 1 uA and 42.1 deg at 200 uA at ss, 0 C, VIN 1.0 V with
+   res and cap low (crossover 199 kHz at 200 uA, against 162 kHz at the slow corner). Lower
+   resistors raise the bias currents and lower Rz, and the lower MIM capacitance raises the
+   output pole less than the crossover moves. The cause has not been analysed further and there
+   is no fix yet, so the case is in the pending list.
 
 Release cycle under mismatch at typ and slow
    Under mismatch the loop's catch at light load overshoots by 20 to 35 mV, and a sample whose

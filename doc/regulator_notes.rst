@@ -192,16 +192,17 @@ When the load falls from 200 to 1 uA, the pass keeps its old current until G has
 about 160 mV against VOUT, and the replica alone lifts G through 40 pF in hundreds of
 microseconds. A small comparator on REF and FB (27 nA tail, 50 um2 a device) trips once FB is
 about 14 mV above REF. It then pulls G up by 540 times a G-gated copy of the replica and
-discharges VOUT at 1.3 uA (0.9 uA at slow, 2.1 uA at fast). Because the pull-up fades as the
-pass turns off, G stops near its light-load level.
+discharges VOUT at 1.3 uA (0.9 uA at slow, 2.1 uA at fast, read from operating points of
+scratch decks on the extracted core, not kept). Because the pull-up fades as the pass turns
+off, G stops near its light-load level.
 
-Under mismatch at fast the trip sits 34 mV above the light-load VOUT with about 9.5 mV sigma,
-so in some samples the comparator released with VOUT still above 0.945 V. Below the trip only
+Under mismatch at fast the trip sits 34 mV above the light-load VOUT with about 9.5 mV sigma
+(11 samples of a scratch DC deck on the schematic, not kept), so in some samples the comparator released with VOUT still above 0.945 V. Below the trip only
 the replica's few nA lifted G against Cc, and VOUT fell at about 40 mV/ms. A latch set with the
 comparator now keeps 20 to 30 nA from the bias flowing into G below the trip (10 to 15 nA at
-slow, 30 to 45 nA at fast), and clears once the driver carries about 30 nA, that is once the
-loop has VOUT back at its light-load level. Over 30 samples at fast the overshoot is 157 to
-180 mV and re-entry takes 18.0 to 41.3 us.
+slow, 30 to 45 nA at fast, from the same scratch operating points), and clears once the driver carries about 30 nA, that is once the
+loop has VOUT back at its light-load level. Over 30 samples at fast the sign-off run gives 157
+to 180 mV of overshoot and 18.0 to 41.3 us of re-entry (extracted core).
 
 We tried two other pull-ups first. A fixed pull-up to VIN gated by the same kind of trip drove
 G to VIN, left the driver a 20 us slew back, and the loop fell into a relaxation cycle at no

@@ -47,7 +47,7 @@ a SystemVerilog self-test controller that steps the sink through its codes and r
 | bunlo_ldo | circuits/bunlo_ldo.sp | top level, wiring only |
 | selftest | rtl/selftest.sv | self-test sequencer |
 
-The drawn core, 73.6 by 173.2 um (12 736 um2), with the pass array and its NW well in the
+The drawn core, 73.6 by 173.2 um (12 736 um2 in `signoff run signoff/bunlo_core.toml`), with the pass array and its NW well in the
 middle, the clamp replica at its left, the drive replica's VIN well and the NMOS row below, the
 well-threshold resistors at the left and the well MIM at the right. The picture is made from
 the GDS by `layout/plot.py` (`make layout`, then `$PYTHON_EXE layout/plot.py`).
