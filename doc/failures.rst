@@ -231,10 +231,10 @@ Release hung below the trip under mismatch
 
 Loop margin at ss with low passives
    ``make crossings`` gave 44.9 deg at 1 uA and 42.1 deg at 200 uA at ss, 0 C, VIN 1.0 V with
-   res and cap low (crossover 199 kHz at 200 uA, against 162 kHz at the slow corner). Lower
-   resistors raise the bias currents and lower Rz, and the lower MIM capacitance raises the
-   output pole less than the crossover moves. The cause has not been analysed further and there
-   is no fix yet, so the case is in the pending list.
+   res and cap low (crossover 199 kHz at 200 uA, against 162 kHz at the slow corner). Low
+   resistors raise the bias currents and lower Rz, and Cc and CL fall with the MIM. Which of
+   these costs the margin has not been analysed, and there is no fix yet, so the case is in the
+   pending list.
 
 Release cycle under mismatch at typ and slow
    Under mismatch the loop's catch at light load overshoots by 20 to 35 mV, and a sample whose
