@@ -13,7 +13,7 @@ CORNER ?= tt
 
 corner_name = $(if $(filter tt typ,$(1)),typ,$(if $(filter ss slow,$(1)),slow,$(if $(filter ff fast,$(1)),fast,$(error unknown corner $(1)))))
 
-.PHONY: all setup rtl typ mc selftest startslow crossings pytest test layout pex model datasheet clean
+.PHONY: all setup rtl typ mc selftest startslow crossings rtl-bench reset-bench flow pytest test layout pex model datasheet clean
 
 all: setup rtl
 
@@ -52,6 +52,16 @@ CROSSING_BENCHES := typ reg step loop startup well sinkloop selftest
 crossings: setup rtl
 	$(SIGNOFF) sim crossings/bunlo_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
 
+# CONTROLLER
+rtl-bench: setup
+	$(PYTHON) benches/rtl/run.py
+
+reset-bench:
+	sh benches/reset/run.sh
+
+flow: setup
+	sh flow/run.sh
+
 # CHECKS
 pytest: setup
 	$(PYTHON) -m pytest -q tests
@@ -71,9 +81,26 @@ pex: setup layout
 	$(SIGNOFF) extract signoff/bunlo_core.toml bunlo_core
 	$(SIGNOFF) sim $(CONFIG) typ step loop --corner typ --samples 0
 
-# NOT BUILT YET
-model datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
+# DATASHEET
+# from the last signoff run of both configurations, made here if there is none
+build/signoff/bunlo/report.json: | setup rtl layout
+	$(SIGNOFF) run signoff/bunlo.toml
+
+build/signoff/bunlo_core/report.json: | layout
+	$(SIGNOFF) run signoff/bunlo_core.toml
+
+datasheet: setup build/signoff/bunlo/report.json build/signoff/bunlo_core/report.json
+	$(PYTHON) -m bunlo.datasheet
+
+# MODEL
+# compile check; the model bench compiles its own copy in its run folder
+build/model/bunlo_ldo.osdi: model/bunlo_ldo.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+model: setup build/model/bunlo_ldo.osdi
+	$(SIGNOFF) sim $(CONFIG) model --corner $(call corner_name,$(CORNER)) --out build/model/sim
+	grep -v '^#' build/model/sim/spec/model/$(call corner_name,$(CORNER))/command.log
 
 clean:
 	rm -rf build

@@ -81,6 +81,7 @@ save v(vout) v(vtest) v(clk_in) v(tm_in) v(c0) v(c3) v(pass_pin) v(done_pin)
 + @m.xdut.xsink.xu10.msky130_fd_pr__nfet_01v8[id] @m.xdut.xsink.xu11.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xsink.xu12.msky130_fd_pr__nfet_01v8[id] @m.xdut.xsink.xu13.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xsink.xu14.msky130_fd_pr__nfet_01v8[id] @m.xdut.xsink.xfloor.msky130_fd_pr__nfet_01v8[id]
++ v(c1) v(c2) v(okh) v(okl)
 * The co-simulated controller runs once a session, so the operating point is not taken by a
 * separate op. The log's initial transient solution lists every node instead.
 tran 0.1u 960u
@@ -160,6 +161,11 @@ end
 if vout_step8 > 0
   echo "vout_step8_v = $&vout_step8"
 end
+
+* WAVEFORMS
+set wr_singlescale
+set wr_vecnames
+wrdata selftest_0.dat v(vout) v(c0) v(c1) v(c2) v(c3) v(okh) v(okl) v(pass_pin) v(done_pin)
 .endc
 
 .end

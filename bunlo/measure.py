@@ -90,6 +90,12 @@ def first_fall(sweep, value, level):
 
 # LOOP GAIN
 
+def nodes_outside(listing, low, high):
+    """Nodes of an operating-point listing outside low to high; device entries (# or @) are left out."""
+    return {name: value for name, value in listing.items()
+            if "#" not in name and not name.startswith("@") and not low <= value <= high}
+
+
 def tian_loop_gain(v1, i1, v2, i2):
     """Loop gain T from the two runs of a Tian probe, with 1 + T in the closed-loop denominator.
 

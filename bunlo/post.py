@@ -110,12 +110,11 @@ def check_operating_point(point, path):
         listing = read_initial_solution(path) if path.name == "run.log" else read_op(path)
     except (WaveError, LogError) as error:
         raise PointFailure(f"{describe(point)}: {error}") from None
-    nodes = {name: value for name, value in listing.items() if "#" not in name and not name.startswith("@")}
-    driven = [nodes[name] for name in DRIVEN_NODES if name in nodes]
+    driven = [listing[name] for name in DRIVEN_NODES if name in listing]
     if not driven:
         raise PointFailure(f"{describe(point)}: {path.name} lists no driven node ({', '.join(DRIVEN_NODES)})")
     top = max(driven)
-    outside = {name: value for name, value in nodes.items() if value < -RAIL_MARGIN or value > top + RAIL_MARGIN}
+    outside = measure.nodes_outside(listing, -RAIL_MARGIN, top + RAIL_MARGIN)
     if outside:
         name = max(outside, key=lambda node: abs(outside[node]))
         raise PointFailure(f"{describe(point)}: operating point has {name} at {outside[name]:.4g} V with the "
@@ -264,6 +263,31 @@ def step(run):
             "reentry_us": worst([figure(r.get("reentry"), 1e6) for r in responses[1:]])}
 
 
+def probe_gain(voltage_run, current_run):
+    """Loop gain from the two Tian probe runs, each with v(x) and i(vprobe); ValueError if unusable."""
+    freq = voltage_run.scale
+    if len(current_run.scale) != len(freq) or not np.allclose(current_run.scale, freq, rtol=1e-9):
+        raise ValueError("the two probe runs have different frequencies")
+    if np.array_equal(voltage_run["v(x)"], current_run["v(x)"]):
+        raise ValueError("the two probe runs are the same, so the sources were not swapped")
+    gain = measure.tian_loop_gain(voltage_run["v(x)"], voltage_run["i(vprobe)"],
+                                  current_run["v(x)"], current_run["i(vprobe)"])
+    if not np.all(np.isfinite(gain)):
+        raise ValueError("loop gain not finite")
+
+    # unwrapping cannot tell a fast phase swing from a wrap once a step nears 180 degrees
+    step = np.abs(np.diff(measure.phase_deg(gain)))
+    if step.max() > PHASE_STEP_LIMIT:
+        j = int(step.argmax())
+        raise ValueError(f"phase moves {step[j]:.0f} degrees between {freq[j]:.3g} and {freq[j + 1]:.3g} Hz, "
+                         "too coarse a sweep to follow")
+    if np.isnan(measure.unity_gain_frequency(freq, gain)):
+        magnitude = np.abs(gain)
+        raise ValueError(f"|T| never falls through 1 from {freq[0]:.3g} to {freq[-1]:.3g} Hz "
+                         f"(|T| from {magnitude.min():.3g} to {magnitude.max():.3g})")
+    return freq, gain
+
+
 def probe_loop_gain(run, k, stem):
     """Point k's loop gain from the two Tian probe runs stem_v.dat and stem_i.dat.
 
@@ -271,28 +295,12 @@ def probe_loop_gain(run, k, stem):
     """
     point, voltage_run = run.ac(k, f"{stem}_v.dat", ("v(x)", "i(vprobe)"))
     point, current_run = run.ac(k, f"{stem}_i.dat", ("v(x)", "i(vprobe)"))
-    freq = voltage_run.scale
-    if len(current_run.scale) != len(freq) or not np.allclose(current_run.scale, freq, rtol=1e-9):
-        raise PointFailure(f"{describe(point)}: the two probe runs have different frequencies")
-    if np.array_equal(voltage_run["v(x)"], current_run["v(x)"]):
-        raise PointFailure(f"{describe(point)}: the two probe runs are the same, so the sources were not swapped")
-    gain = measure.tian_loop_gain(voltage_run["v(x)"], voltage_run["i(vprobe)"],
-                                  current_run["v(x)"], current_run["i(vprobe)"])
-    if not np.all(np.isfinite(gain)):
-        raise PointFailure(f"{describe(point)}: loop gain not finite")
-
-    # unwrapping cannot tell a fast phase swing from a wrap once a step nears 180 degrees
-    step = np.abs(np.diff(measure.phase_deg(gain)))
-    if step.max() > PHASE_STEP_LIMIT:
-        j = int(step.argmax())
-        raise PointFailure(f"{describe(point)}: phase moves {step[j]:.0f} degrees between {freq[j]:.3g} and "
-                           f"{freq[j + 1]:.3g} Hz, too coarse a sweep to follow")
-    ugf = measure.unity_gain_frequency(freq, gain)
-    if np.isnan(ugf):
-        magnitude = np.abs(gain)
-        raise PointFailure(f"{describe(point)}: |T| never falls through 1 from {freq[0]:.3g} to "
-                           f"{freq[-1]:.3g} Hz (|T| from {magnitude.min():.3g} to {magnitude.max():.3g})")
-    return measure.phase_margin(freq, gain), ugf, measure.gain_margin_db(freq, gain)
+    try:
+        freq, gain = probe_gain(voltage_run, current_run)
+    except ValueError as error:
+        raise PointFailure(f"{describe(point)}: {error}") from None
+    return (measure.phase_margin(freq, gain), measure.unity_gain_frequency(freq, gain),
+            measure.gain_margin_db(freq, gain))
 
 
 def loop_gain(run):

@@ -74,7 +74,10 @@ xcc21 CZ G sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc22 CZ G sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * Rz is high_po, not xhigh_po: CZ has no other DC path, and with xhigh_po there the operating
 * point could settle with G above VIN and VOUT below ground.
-xrz VOUT CZ VSS sky130_fd_pr__res_high_po w=0.35 l=28.5
+* About 40 kOhm. The margin at ss, 0 C with low passives wants more, the gain margin at ff
+* and 200 uA less. A larger Cc slows the release at ff, where VOUT's fall drags G down
+* through Cc against the hold current.
+xrz VOUT CZ VSS sky130_fd_pr__res_high_po w=0.35 l=40
 
 * TRANSIENT BOOSTER
 * The standing current is a quarter of the driver current, from a degenerated copy of the

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the requirements and the
 plan. They worked concrete cases by hand from the kit's model files and ran no simulation. The
-plan was fixed before the first circuit was written, and no requirement was eased. A second
+plan was fixed before the first circuit was written, and no requirement was eased. DR9 to DR13
+came from the same reading of the model's part of the plan. A second
 reading of the plan, also by hand, added the cases R1 to R3, which held for the plan and are
 fixed in the first circuit.
 
@@ -43,7 +44,7 @@ marked as our own.
        280 mV of undershoot for the 10 to 100 uA step.
      - Linear crossover below 0.7 of the output pole; a transient booster carries the step.
        The model carries the booster too.
-     - step bench, undershoot row at every corner; model row (not built yet)
+     - step bench, undershoot row at every corner; model row at every corner
    * - DR3
      - serious
      - At 200 uA, slow, 1.0 V the driver sits at its cap and the loop runs through the well.
@@ -83,6 +84,44 @@ marked as our own.
      - Every point a fresh run that reached its stop time and settled. The measurement fails on
        nan, a missing point or a garbled log.
      - pytest cases of the measurement package, with a forced aborted point
+   * - DR9
+     - serious
+     - A model OTA that is a plain transconductance into DRV's 36 nS and 45 fF drives DRV
+       toward 7 V during the typical step, where the circuit stops near 0.6 V, and DRV slews
+       back for about 0.5 us longer than the transistors.
+     - The model's error amplifier is a tanh of FB - REF that limits at its tail current and
+       fades as DRV nears the tail node and VSS, fitted from OTA runs with DRV loaded as in the
+       circuit at three tail currents.
+     - model row at every corner
+   * - DR10
+     - serious
+     - A well path modelled as the driver copy's excess alone pulls NW down by 0.1 V or more
+       during the typical step, where the G-gated PMOS keeps NW within 0.05 to 0.1 V of VIN.
+     - The G-gated pull-down is in the model, and the well generator is fitted from core runs
+       with G at its floor and at its 10 and 100 uA levels.
+     - model row at every corner
+   * - DR11
+     - serious
+     - At slow the step drives G to its 55 mV floor, where the degenerated driver carries at
+       most 0.33 uA. A driver modelled on DRV alone keeps its 0.75 uA cap and drives G below
+       ground.
+     - The driver and booster currents are functions of both DRV and G, fitted over G from 0 to
+       VIN.
+     - model row at slow
+   * - DR12
+     - serious
+     - A fixed booster standing current, multiplied by the replica ratio, shifts the pass
+       current by microamps, so the model's 10 uA starting state is wrong.
+     - The standing current is a quarter of a degenerated driver copy in the model too.
+     - model row at typ
+   * - DR13
+     - moderate
+     - At slow the pass runs in triode at 0.1 V of drop, the pass-to-replica ratio is about 330
+       and not 750, and the sense copy does not see the forward bias. A core run over VSG and
+       VIN - NW alone fits neither.
+     - The core run sweeps the drop from 0.05 to 0.6 V and includes the sense copy, and the
+       model's tail follows the sense copy.
+     - model row at slow
    * - R1
      - moderate
      - After a release from 100 or 200 uA to 1 uA at VIN 1.5 V only the replica lifts G, and

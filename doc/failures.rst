@@ -84,6 +84,12 @@ Sink follower loop not reachable inside a cell
    copy of ``bunlo_sink`` in the deck with the feedback gate brought out. A pytest case fails
    if the copy drifts from the cell.
 
+Datasheet read figures from the wrong log
+   The datasheet generator looked for the model and flow benches' printed figures in run.log,
+   but sign-off keeps a command bench's output in command.log, so the first ``make datasheet``
+   after a sign-off run stopped with "printed no figure". It now reads command.log, and its test
+   fixture writes the same file.
+
 Test domain
 -----------
 
@@ -231,17 +237,46 @@ Release hung below the trip under mismatch
 
 Loop margin at ss with low passives
    ``make crossings`` gave 44.9 deg at 1 uA and 42.1 deg at 200 uA at ss, 0 C, VIN 1.0 V with
-   res and cap low (crossover 199 kHz at 200 uA, against 162 kHz at the slow corner). Low
-   resistors raise the bias currents and lower Rz, and Cc and CL fall with the MIM. Which of
-   these costs the margin has not been analysed, and there is no fix yet, so the case is in the
-   pending list.
+   res and cap low (crossover 199 kHz at 200 uA, against 162 kHz at the slow corner). At 200 uA
+   and VIN 1.0 V the loop runs through the well path, where Cc barely moves the crossover. Low
+   resistors raise the OTA bias, so the gain is about 3 dB higher, and lower Rz moves its zero
+   up, so the phase between 10 and 100 kHz is about 10 degrees lower. Loop bench runs on copies
+   of the OTA (scratch runs on the extracted core, not kept) gave at that crossing:
+
+   - Cc of 26 plates: 48.7 and 43.3 deg.
+   - Rz of 34 kOhm: 45.4 and 43.6 deg.
+   - 32 plates (58 pF) with 37 kOhm: 54.2 and 46.9 deg. At fast, though, re-entry after the
+     release reached 56.5 us in 2 of 30 mismatch samples, because VOUT's fall drags G down
+     through Cc against the release hold. A hold scaled with Cc still gave 57.6 us.
+
+   Rz is now about 40 kOhm with Cc unchanged, which gives 46.0 and 45.2 deg there. The price is
+   gain margin at ff and 200 uA, 9.8 dB at ff, 0 C, 1.5 V against 13.3 dB before.
 
 Release cycle under mismatch at typ and slow
    Under mismatch the loop's catch at light load overshoots by 20 to 35 mV, and a sample whose
    trip sits within that distance of its light-load VOUT trips again, in a 40 us cycle between
-   0.90 and 0.945 V. The step bench's release point fails its settle check in 4 of 30 samples at
-   typ and 11 of 30 at slow (2 and 4 before the hold). No row runs these samples yet, and the
-   pending list carries the case.
+   0.90 and 0.945 V. The step bench's release point failed its settle check in 4 of 30 samples
+   at typ and 11 of 30 at slow (2 and 4 before the hold). Four attempts were run with 30
+   samples on copies of the circuit (scratch runs on the extracted core, not kept):
+
+   1. Cc of 58 pF with 37 kOhm: 1 of 30 at typ and 5 of 30 at slow, but re-entry at fast
+      missed its row (see Loop margin at ss with low passives).
+   2. With attempt 1, a release pull-up of 400 instead of 540 times the replica copy: the same
+      typ sample still cycles (0.204 mV/us at the end of the run).
+   3. With attempt 1, half the VOUT discharge during the release: the same typ sample still
+      cycles.
+   4. With attempt 1, the G-gated pull-down as a standard-threshold PMOS: 1 of 30 at typ and
+      1 of 30 at slow, but the slow corner's own release overshoot rose from 99 to 240 mV.
+
+   The typ sample of attempts 2 and 3 trips near 0.931 V. After the release VOUT dips to
+   0.895 V and DRV rises to 0.6 V. G is then near 0.62 V, so at VIN 1.2 V the G-gated pull-down
+   still conducts (Vsg about 0.57 V) and NW is pumped down by about 80 mV. The forward bias
+   lifts VOUT back to 0.93 V, and it trips again. The failing slow samples do not cycle. NW
+   climbs back from its drive-mode level (0.85 V) through the 20 nA pull-up at about 1 mV/us,
+   so VOUT still drifts by 0.2 mV/us 200 us after the release. Both causes lie in the well
+   generator of the drawn core. With Rz at 40 kOhm (see Loop margin at ss with low passives)
+   the count is 3 of 30 at typ and 6 of 30 at slow. A well pull-up that grows as G rises is the
+   next step. No row runs these samples yet, and the pending list carries the case.
 
 Layout
 ------
@@ -270,3 +305,24 @@ Replica junction with source and drain on one net
 Wire loads in the drawn core
    LVS cannot match ideal capacitors, so the core's estimated wire loads left the schematic when
    the layout was drawn. Every regulator bench now simulates the extracted core.
+
+Model
+-----
+
+Model bench slow under sign-off
+   Sign-off's ``.spiceinit`` sets ``ngbehavior=hsa``, and with it every DC point of the OTA
+   block runs fell back to gmin stepping (about 35 ms a point). The setting stays, and the
+   sweep grids were cut to a few thousand points, so a corner costs about one CPU-minute.
+
+Model operating point at VOUT of -14 V
+   At fast the model's inner nodes started at 0 V and SB had no DC path, so the operating point
+   settled far off the rails. Each inner node now has 1 pS to VSS, and G, DRV, SB and NW get
+   nodesets from the transistor step's operating point.
+
+Driver fit off by the hold current
+   In a rising DRV sweep the release hold set itself while DRV was near 0 V, and its current
+   entered the driver fit. DRV is now swept downward, and points with the hold set are dropped.
+
+OTA gain 3.4 times too high
+   The large-signal fit lost the OTA's output conductance. It is now set from the measured
+   low-frequency gain with DRV open (about 92 at typ).

@@ -19,7 +19,7 @@ The OTA compares FB with REF. Its output DRV drives an NMOS transconductor whose
 pass gate G, and G is loaded by a diode-connected replica of the pass unit, so the pass array
 carries about 750 times the driver current while it is saturated. The driver has a 168 kOhm
 source resistor to VSS and, above it, a cascode on IBN that caps its current at about
-0.75 uA. Cc (40 pF of MIM in 22 plates of 30 by 30 um, with 29 kOhm of high_po in series)
+0.75 uA. Cc (40 pF of MIM in 22 plates of 30 by 30 um, with about 40 kOhm of high_po in series)
 runs from VOUT to G. Every resistor that sets a current is res_high_po in series units 0.35 um
 wide (see Resistor change).
 
@@ -306,8 +306,8 @@ sits near its floor and the loop gain at 1 kHz is low.
 Poles at typical
 ----------------
 
-This table and the next are from the first cut (schematic, before the resistor change and the
-release hold) and were not rerun. The crossover is from the loop bench. The output and gate poles use the operating point of
+This table and the next are from the first cut (schematic, before the resistor change, the
+release hold and the change of Rz from 29 to 40 kOhm) and were not rerun. The crossover is from the loop bench. The output and gate poles use the operating point of
 the pass array and replica (``gm``, ``gds``) with CL = 300 pF and Cc = 40 pF. The DRV, FB and
 NW poles use the node conductance at the operating point and the node capacitance read from
 a 100 MHz AC run with the loop opened at FB (45 fF, 0.76 pF and 7.8 pF).
@@ -430,68 +430,68 @@ samples at each crossing, and the well bench kept its own VIN 1.0 V and 0 and 70
      - Release
      - Self-test, sink
      - Release, 30 samples
+
    * - ss, 0 C, 1.0 V (slow)
      - 0.9000 to 0.9072 V
-     - 48.0 / 55.6 deg
-     - 109.3 mV
-     - 99.5 mV, 23.2 us
+     - 49.4 / 59.8 deg
+     - 107.6 mV
+     - 99.4 mV, 23.5 us
      - PASS in 87, 169.4 uA
-     - 11 of 30 unsettled
+     - 6 of 30 unsettled
    * - ff, 70 C, 1.0 V
      - 0.9094 to 0.9164 V
-     - 56.8 / 93.7 deg
-     - 129.3 mV
-     - 95.1 mV, 12.3 us
+     - 57.6 / 98.7 deg
+     - 126.7 mV
+     - 94.3 mV, 12.5 us
      - PASS in 87, 219.6 uA
-     - 2 of 30 unsettled
+     - 1 of 30 unsettled
    * - ff, 0 C, 1.5 V
      - 0.9025 to 0.9093 V
-     - 62.0 / 76.6 deg
-     - 105.0 mV
-     - 161.2 mV, 24.2 us
+     - 62.6 / 75.3 deg
+     - 102.4 mV
+     - 158.9 mV, 24.1 us
      - PASS in 87, 225.8 uA
      - 2 of 30 unsettled
    * - ss, 70 C, 1.0 V
      - 0.9007 to 0.9089 V
-     - 56.0 / 77.8 deg
-     - 132.0 mV
-     - 103.8 mV, 17.9 us
+     - 57.1 / 83.9 deg
+     - 129.2 mV
+     - 102.9 mV, 18.1 us
      - PASS in 87, 164.1 uA
-     - 3 of 30 unsettled
+     - 2 of 30 unsettled
    * - ss, 70 C, 1.5 V
      - 0.9007 to 0.9089 V
-     - 62.9 / 82.0 deg
-     - 133.6 mV
-     - 195.2 mV, 31.5 us
+     - 63.7 / 73.9 deg
+     - 130.2 mV
+     - 192.8 mV, 31.4 us
      - PASS in 87, 164.1 uA
-     - 3 of 30 unsettled
+     - 2 of 30 unsettled
    * - ss, 0 C, 1.0 V, res and cap low
      - 0.8997 to 0.9073 V
-     - **44.9 / 42.1 deg**
-     - 104.6 mV
-     - 99.7 mV, 15.0 us
+     - 46.0 / 45.2 deg
+     - 102.6 mV
+     - 99.5 mV, 15.1 us
      - PASS in 87, 225.3 uA
-     - 9 of 30 unsettled
+     - 6 of 30 unsettled
    * - ff, 70 C, 1.5 V, res and cap high
      - 0.9082 to 0.9157 V
-     - 69.1 / 108.9 deg
-     - 135.3 mV
-     - 169.4 mV, 36.2 us
+     - 69.6 / 99.1 deg
+     - 132.3 mV
+     - 165.6 mV, 36.1 us
      - PASS in 87, 164.7 uA
-     - **re-entry up to 63.0 us**
+     - **re-entry up to 67.6 us**
 
 The reg bench sweeps VIN itself, so its range is the same at the two ss, 70 C crossings. Start-up
-gave 0.906 to 0.926 V everywhere, and the sink follower 74.5 to 80.8 deg with 7.4 to 9.4 us of
+gave 0.906 to 0.924 V everywhere, and the sink follower 74.5 to 80.8 deg with 7.4 to 9.4 us of
 settling. The well rows gave the same pattern as at the locked corners, with the array junction
 at 0.252 uA worst (ss with low passives, 70 C) and the clamp 17.5 mV past its reference there.
 
-Two cases miss and are listed in the pending list:
-
-- The loop misses 45 degrees at ss, 0 C, 1.0 V with res and cap low (44.9 deg at 1 uA, 42.1 deg
-  at 200 uA, crossover 199 kHz). The locked corners pair ss with high passives, and no row's
-  ``at`` reaches res or cap, so the case stands in the pending list.
-- The release falls into a 40 us cycle in some mismatch samples at every crossing but the fast
-  one with high passives, where re-entry takes up to 63.0 us.
+The first crossings run, with Rz at 29 kOhm, gave 44.9 and 42.1 deg at ss, 0 C, 1.0 V with res
+and cap low. Rz is now about 40 kOhm (see the design failures, section Loop margin at ss with
+low passives), which gives the 46.0 and 45.2 deg above. The gain margin at ff, 0 C, 1.5 V and
+200 uA is then 9.8 dB. One case misses and is listed in the pending list. The release falls
+into a cycle or settles slowly in some mismatch samples at every crossing but the fast one with
+high passives, where re-entry takes up to 67.6 us.
 
 Layout
 ------
@@ -533,7 +533,11 @@ Open points
 -----------
 
 - The clamp lets NW pass the replica reference by up to 19.9 mV when hot (own row well_clamp).
-- The release cycle under mismatch at typ, slow and the crossings.
-- The loop at ss, 0 C with low passives has 42.1 deg at 200 uA.
-- The slow corner's phase margin at 1 uA is 48 deg, under the 55 deg aim.
+- The release cycle or slow settling under mismatch at typ (3 of 30), slow (6 of 30) and the
+  crossings, and re-entry up to 67.6 us at ff, 70 C with high passives. Its cause is in the
+  well generator (see the design failures, section Release cycle under mismatch at typ and
+  slow).
+- The loop at ss, 0 C with low passives has 45.2 deg at 200 uA, just over its limit, and the
+  gain margin at ff, 0 C, 1.5 V and 200 uA is 9.8 dB.
+- The slow corner's phase margin at 1 uA is 49.4 deg, under the 55 deg aim.
 - PSRR at the slow corner is 25.1 dB, under the 30 dB stretch limit.

@@ -186,3 +186,10 @@ def test_psrr_interpolates_in_log_frequency():
     vout = vin * 1j * freq / 1e6
     assert measure.psrr_db(freq, vout, vin, 1e3) == pytest.approx(60.0, abs=1e-6)
     assert np.isnan(measure.psrr_db(freq, vout, vin, 1.0))
+
+
+def test_nodes_outside_keeps_nodes_past_either_rail():
+    listing = {"vin": 1.2, "vout": 0.9, "xdut.sd": 6.4e7, "xdut.cz": -0.62, "@m.xdut.m1[id]": 5.0,
+               "vsupply#branch": -3.0}
+    assert measure.nodes_outside(listing, -0.1, 1.3) == {"xdut.sd": 6.4e7, "xdut.cz": -0.62}
+    assert measure.nodes_outside(listing, -1.0, 7e7) == {}

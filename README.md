@@ -46,6 +46,8 @@ a SystemVerilog self-test controller that steps the sink through its codes and r
 | bunlo_window | circuits/bunlo_window.sp | two continuous-time comparators with hysteresis |
 | bunlo_ldo | circuits/bunlo_ldo.sp | top level, wiring only |
 | selftest | rtl/selftest.sv | self-test sequencer |
+| model | model/bunlo_ldo.va, bunlo/model.py | Verilog-A macromodel and its fit from block runs (`model` bench) |
+| controller bench and flow | benches/rtl, benches/reset, flow/ | cocotb bench, reset test and OpenROAD flow script (`rtl`, `reset` and `flow` benches) |
 
 The drawn core, 73.6 by 173.2 um (12 736 um2 in `signoff run signoff/bunlo_core.toml`), with the pass array and its NW well in the
 middle, the clamp replica at its left, the drive replica's VIN well and the NMOS row below, the
@@ -59,8 +61,10 @@ the GDS by `layout/plot.py` (`make layout`, then `$PYTHON_EXE layout/plot.py`).
 Every figure below comes from one `signoff run signoff/bunlo.toml` (sign-off version 1.6c) on
 2026-12-25, with `bunlo_core` simulated from its drawn layout (extracted, capacitance only) and
 the other blocks from their schematics. Sign-off's netlist column says "schematic" for such a
-mix; the runs' `cells.spice` hold the extracted core. No figure is from the model yet. Corners:
-typ is tt, 1.2 V, 27 C; slow is ss, 1.0 V, 0 C; fast is ff, 1.5 V, 70 C.
+mix; the runs' `cells.spice` hold the extracted core. The model row compares the Verilog-A model
+with the transistors, and the controller rows come from its RTL and its routed netlist. Corners:
+typ is tt, 1.2 V, 27 C; slow is ss, 1.0 V, 0 C; fast is ff, 1.5 V, 70 C. `make datasheet` writes
+the same run, with every row and its plots, into [doc/datasheet.rst](doc/datasheet.rst).
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -70,24 +74,27 @@ typ is tt, 1.2 V, 27 C; slow is ss, 1.0 V, 0 C; fast is ff, 1.5 V, 70 C.
 | Mean less 3 sigma of VOUT, 30 samples, 1.0 V, 200 uA | at least 0.85 V | | 0.8848 V | | met, extracted core |
 | Quiescent current, 1.2 V, no load | at most 2.5 uA | 0.881 uA | | | met |
 | Ground current, 70 C, 1.0 V, 200 uA | at most 5 uA | 3.01 uA | 2.79 uA | 3.30 uA | met, extracted core (also in `signoff/bunlo_core.toml`) |
-| Undershoot, 10 to 100 uA in 1 us | at most 200 mV | 118 mV | 109 mV | 132 mV | met |
-| Phase margin at 1 uA | at least 45 deg | 52.7 deg | 48.0 deg | 68.3 deg | met |
-| Phase margin at 200 uA | at least 45 deg | 94.0 deg | 55.6 deg | 91.3 deg | met |
-| VOUT at 400 us, VIN ramped from 0 in 100 us | 0.855 to 0.945 V | 0.9082 V | 0.9060 V | 0.9300 V | met |
+| Undershoot, 10 to 100 uA in 1 us | at most 200 mV | 115 mV | 108 mV | 129 mV | met |
+| Phase margin at 1 uA | at least 45 deg | 53.8 deg | 49.4 deg | 68.8 deg | met |
+| Phase margin at 200 uA | at least 45 deg | 86.6 deg | 59.8 deg | 85.5 deg | met |
+| VOUT at 400 us, VIN ramped from 0 in 100 us | 0.855 to 0.945 V | 0.9082 V | 0.9064 V | 0.9269 V | met |
 | Self-test PASS | 1 | 1 | 1 | 1 | met |
 | Clocks from TM to PASS | at most 100 | 87 | 87 | 87 | met |
 | PSRR at 1 kHz, 100 uA (stretch) | at least 30 dB | 47.8 dB | 25.1 dB | 45.7 dB | missed at slow |
-| Model against transistors on undershoot | at most 20 % | | | | not built |
-| Controller bench, reset test, flow | | | | | not built |
+| Model against transistors on undershoot | at most 20 % | 2.5 % | 4.7 % | 0.3 % | met (model) |
+| Failed checks of the controller bench | 0 | 0 of 42 tests | | | met (RTL) |
+| Unknown controller outputs after reset | 0 | 0 | | | met (RTL) |
+| Routing violations of the controller | 0 | 0 | | | met (routed) |
+| Worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 7997 ns, 0.102 ns | | | met (routed) |
 
 Our own rows, from the same run:
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| Overshoot after 100 to 10 and 200 to 1 uA releases | at most 200 mV | 178 mV | 100 mV | 166 mV |
-| The same, worst of 30 mismatch samples | at most 200 mV | | | 180 mV |
-| Time to re-enter the window after those releases | at most 50 us | 29.2 us | 23.2 us | 22.0 us |
-| The same, worst of 30 mismatch samples | at most 50 us | | | 41.3 us |
+| Overshoot after 100 to 10 and 200 to 1 uA releases | at most 200 mV | 175 mV | 99 mV | 163 mV |
+| The same, worst of 30 mismatch samples | at most 200 mV | | | 176 mV |
+| Time to re-enter the window after those releases | at most 50 us | 29.0 us | 23.5 us | 21.9 us |
+| The same, worst of 30 mismatch samples | at most 50 us | | | 44.5 us |
 | VOUT after a 100 ms VIN ramp from the zero-current state | 0.855 to 0.945 V | 0.9083 V | 0.9067 V | 0.9164 V |
 | Drive available at 1.0 V, 200 uA point | at least 400 uA | | 792 uA | |
 | Load-sink current at code 15 | 150 (slow) to 250 (fast) uA | | 169.4 uA | 219.6 uA |
@@ -99,15 +106,18 @@ Our own rows, from the same run:
 
 The last row is missed and listed in `signoff/pending`. `signoff run signoff/bunlo_core.toml`
 ends SIGNOFF PASS: zero DRC errors, an LVS match, and its ground-current row met on the
-extracted core. The crossings of process, supply and temperature, the well table and the pole
-table are in the regulator design notes.
+extracted core. The routed controller takes 2477 um2 of core area with 128 cells (flow bench).
+The crossings of process, supply and temperature, the well table and the pole table are in the
+regulator design notes.
 
 ## Use
 
 The project needs `signoff`, the project's sign-off command, installed on the machine. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed is listed in `signoff/pending`. The project also uses ngspice, Icarus Verilog, Magic (the layout), KLayout's Python module (the layout picture) and
-Python 3 with numpy, scipy, pytest and matplotlib. The make targets install the Python packages.
+that failed is listed in `signoff/pending`. The project also uses ngspice, OpenVAF (the model), Icarus Verilog, Yosys and OpenROAD with
+its stock flow (the controller), Magic (the layout), KLayout's Python module (the layout
+picture) and Python 3 with numpy, scipy, pytest, matplotlib and cocotb. The make targets
+install the Python packages.
 
 | Command | What it does |
 |---|---|
@@ -119,7 +129,10 @@ Python 3 with numpy, scipy, pytest and matplotlib. The make targets install the 
 | `make layout` | draws `bunlo_core` with Magic into build/layout/bunlo_core.gds |
 | `make pex` | draws and extracts the core, then runs typ, step and loop on it at typical |
 | `make crossings` | each block's benches at the crossings of the specification's ranges (outside CI, about 13 minutes on 8 cores) |
-| `make model`, `make datasheet` | not built yet, and listed in signoff/pending |
+| `make model CORNER=tt` | fits the Verilog-A model from block runs at one corner and compares its load step with the transistors' |
+| `make rtl-bench`, `make reset-bench` | the controller's cocotb bench and its reset test in Icarus |
+| `make flow` | the controller through the stock OpenROAD flow (sky130hd), 100 kHz, slow and fast Liberty |
+| `make datasheet` | doc/datasheet.rst and its plots from the last sign-off runs of both configurations |
 
 `.ci/run` installs what CI needs and runs `make test`.
 
@@ -131,7 +144,8 @@ fails.
 
 ## Status
 
-The whole circuit is at first cut, with `bunlo_core` drawn, checked and extracted, and every
-regulator bench simulating the extracted core. The Verilog-A model, the controller's cocotb
-bench, reset test and OpenROAD flow, the datasheet and the last two planted faults are not built
-yet. `signoff/pending` lists them, with every row and case that is not met and its figure.
+The whole specification is built: every block at transistor level, with `bunlo_core` drawn,
+checked and extracted and every regulator bench simulating the extracted core, the Verilog-A
+model fitted at each corner, the controller's bench, reset test and flow, four planted faults
+and the datasheet. `signoff run signoff/bunlo.toml` ends SIGNOFF OPEN because the own row
+`well_clamp` is missed. `signoff/pending` lists it with every other case that is not met.
