@@ -74,8 +74,12 @@ test: setup rtl pytest layout
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout:
+# drawn again only when its script changes: each Magic write stamps the GDS anew, and a
+# sign-off run names the bytes it read
+build/layout/bunlo_core.gds: layout/bunlo_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bunlo_core.tcl
+
+layout: build/layout/bunlo_core.gds
 
 pex: setup layout
 	$(SIGNOFF) extract signoff/bunlo_core.toml bunlo_core
@@ -83,10 +87,10 @@ pex: setup layout
 
 # DATASHEET
 # from the last signoff run of both configurations, made here if there is none
-build/signoff/bunlo/report.json: | setup rtl layout
+build/signoff/bunlo/report.json: | setup rtl build/layout/bunlo_core.gds
 	$(SIGNOFF) run signoff/bunlo.toml
 
-build/signoff/bunlo_core/report.json: | layout
+build/signoff/bunlo_core/report.json: | build/layout/bunlo_core.gds
 	$(SIGNOFF) run signoff/bunlo_core.toml
 
 datasheet: setup build/signoff/bunlo/report.json build/signoff/bunlo_core/report.json

@@ -90,6 +90,12 @@ Datasheet read figures from the wrong log
    after a sign-off run stopped with "printed no figure". It now reads command.log, and its test
    fixture writes the same file.
 
+Datasheet refused a fresh sign-off run
+   ``make layout`` ran Magic on every call, and each Magic write stamps the GDS with the time,
+   so ``make datasheet`` after a sign-off run drew the core again and then refused the run as
+   older than its layout. The GDS is now a file target, drawn again only when
+   ``layout/bunlo_core.tcl`` changes.
+
 Test domain
 -----------
 
