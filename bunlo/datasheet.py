@@ -93,13 +93,17 @@ ROW_NOTES = {
             "at 1 kHz.",
 }
 
+# units that a figure's name ends with, for rows whose limits give none
+FIGURE_UNITS = {"ns": "ns", "us": "us", "mv": "mV", "ua": "uA", "pct": "%", "deg": "deg"}
+
 OPEN_ITEMS = {
-    "release-mismatch": "Under mismatch the 200 to 1 uA load release can fall into a slow relaxation cycle "
-                        "at the typical and slow corners, and those samples fail the step bench's settling "
-                        "check. Only the fast corner's samples are rows of this run.",
-    "crossing-pm": "At the crossing of ss, 0 C and VIN 1.0 V with low resistors and capacitors (``make "
-                   "crossings``, not part of this run) the loop falls just under 45 degrees of phase "
-                   "margin. The corners of the run pair ss with high passives, so no row covers it.",
+    "release-mismatch": "Under mismatch the 200 to 1 uA load release can fall into a slow relaxation cycle, "
+                        "and those samples fail the step bench's settling check. Only the fast corner's samples "
+                        "are rows of this run. Outside it, on the extracted core, 3 of 30 samples fail at typ "
+                        "(``signoff sim signoff/bunlo.toml step --corner typ --samples 30``) and 6 of 30 at slow "
+                        "(``make crossings``), 1 to 6 of 30 at the other crossings, and at ff, 70 C and VIN 1.5 V "
+                        "with high resistors and capacitors re-entry takes up to 67.6 us against 50 us "
+                        "(``make crossings``).",
 }
 
 
@@ -122,6 +126,14 @@ class Row:
     @property
     def bench(self):
         return self.figure.split(".")[0]
+
+    @property
+    def shown_unit(self):
+        """The unit to print: the row's own, or the one its figure's name ends with."""
+        if self.unit:
+            return self.unit
+        suffix = self.figure.rsplit("_", 1)[-1]
+        return FIGURE_UNITS.get(suffix, "") if "_" in self.figure else ""
 
 
 @dataclass
@@ -543,7 +555,7 @@ def condition_text(row, condition, conditions=None):
 
 
 def limit_text(row):
-    unit = f" {row.unit}" if row.unit else ""
+    unit = f" {row.shown_unit}" if row.shown_unit else ""
     if row.minimum is not None and row.maximum is not None:
         return f"{row.minimum:g} to {row.maximum:g}{unit}"
     if row.minimum is not None:
@@ -560,7 +572,7 @@ def status_text(line):
 def cell_text(line, corner):
     if corner not in line.cells:
         return ""
-    return number(line.cells[corner][0], line.row.unit)
+    return number(line.cells[corner][0], line.row.shown_unit)
 
 
 def list_table(title, header, rows):
@@ -588,7 +600,7 @@ def single_table(title, lines):
     for line in lines:
         results = [value for value, _ in line.cells.values()]
         value = worst(results, line.row)
-        rows.append([parameter_text(line.row), limit_text(line.row), number(value, line.row.unit),
+        rows.append([parameter_text(line.row), limit_text(line.row), number(value, line.row.shown_unit),
                      status_text(line), line.tag])
     return list_table(title, header, rows)
 
@@ -1312,7 +1324,7 @@ class Datasheet:
                 corners = list(line.cells) if anywhere else line.missed_at
                 for corner in corners:
                     where = ", ".join([corner or "its one run"] + own)
-                    figures.append(f"{number(line.cells[corner][0], row.unit)} at {where}")
+                    figures.append(f"{number(line.cells[corner][0], row.shown_unit)} at {where}")
             tag = lines[row.name][0].tag
             sentence = (f"Row ``{row.name}`` ({parameter_text(row)}) is {status}, with "
                         f"{'; '.join(figures)} against {limit_text(row)} ({tag}).")
@@ -1334,7 +1346,7 @@ class Datasheet:
         for row in run.config.rows:
             for line in lines[row.name]:
                 if row.bench in LOGIC_BENCHES:
-                    cells = [number(worst([value for value, _ in line.cells.values()], row), row.unit), "", ""]
+                    cells = [number(worst([value for value, _ in line.cells.values()], row), row.shown_unit), "", ""]
                 else:
                     cells = [cell_text(line, corner) for corner in CORNERS]
                 rows.append([line.name_text, limit_text(row)] + cells + [status_text(line)])

@@ -65,11 +65,11 @@ bench starts it from its regulated levels with a nodeset.
    * - Phase margin at 1 uA (typ, slow, fast)
      - 53.1, 48.3, 69.8 deg
      - 53.2, 48.5, 69.6 deg
-     - 52.7, 48.0, 68.3 deg
+     - 53.8, 49.4, 68.8 deg
    * - Phase margin at 200 uA (typ, slow, fast)
      - 94.1, 59.8, 85.2 deg
      - 94.2, 59.8, 89.6 deg
-     - 94.0, 55.6, 91.3 deg
+     - 86.6, 59.8, 85.5 deg
    * - Drive at ss, 0 C, 1.0 V
      - 771 uA
      -
@@ -86,8 +86,8 @@ bench starts it from its regulated levels with a nodeset.
 The first cut's figures are from the previous results table, on the schematic. "After the
 change" is ``signoff sim signoff/bunlo.toml reg step loop iq ignd startup --corner
 typ,slow,fast`` on the schematic with only the resistors and MIM plates changed; drive and
-mismatch were not run at that step. "Now" adds the release hold and the extracted core. The
-resistor change itself moved every row by under 0.2 uA or 5 degrees.
+mismatch were not run at that step. "Now" adds the release hold, the extracted core and Rz of
+about 40 kOhm, and comes from the sign-off run named at the top. The resistor change itself moved every row by under 0.2 uA or 5 degrees.
 
 Well-bias generator and clamp
 -----------------------------
@@ -201,8 +201,8 @@ Under mismatch at fast the trip sits 34 mV above the light-load VOUT with about 
 the replica's few nA lifted G against Cc, and VOUT fell at about 40 mV/ms. A latch set with the
 comparator now keeps 20 to 30 nA from the bias flowing into G below the trip (10 to 15 nA at
 slow, 30 to 45 nA at fast, from the same scratch operating points), and clears once the driver carries about 30 nA, that is once the
-loop has VOUT back at its light-load level. Over 30 samples at fast the sign-off run gives 157
-to 180 mV of overshoot and 18.0 to 41.3 us of re-entry (extracted core).
+loop has VOUT back at its light-load level. Over 30 samples at fast the sign-off run gives 154
+to 176 mV of overshoot and 17.9 to 44.5 us of re-entry (extracted core).
 
 We tried two other pull-ups first. A fixed pull-up to VIN gated by the same kind of trip drove
 G to VIN, left the driver a 20 us slew back, and the loop fell into a relaxation cycle at no
@@ -235,34 +235,34 @@ Results
      - 0.9094 to 0.9164 V
      - reg
    * - Phase margin at 1 uA
-     - 52.7 deg
-     - 48.0 deg
-     - 68.3 deg
+     - 53.8 deg
+     - 49.4 deg
+     - 68.8 deg
      - loop
    * - Phase margin at 200 uA
-     - 94.0 deg
-     - 55.6 deg
-     - 91.3 deg
+     - 86.6 deg
+     - 59.8 deg
+     - 85.5 deg
      - loop
    * - Undershoot, 10 to 100 uA
-     - 117.9 mV
-     - 109.3 mV
-     - 131.9 mV
+     - 115.2 mV
+     - 107.6 mV
+     - 128.8 mV
      - step
    * - Overshoot and re-entry after a release
-     - 177.8 mV, 29.2 us
-     - 99.5 mV, 23.2 us
-     - 166.5 mV, 22.0 us
+     - 175.4 mV, 29.0 us
+     - 99.4 mV, 23.5 us
+     - 163.4 mV, 21.9 us
      - step
    * - The same, worst of 30 mismatch samples
      -
      -
-     - 179.8 mV, 41.3 us
+     - 176.5 mV, 44.5 us
      - step
    * - VOUT 400 us after a 100 us VIN ramp
      - 0.9082 V
-     - 0.9060 V
-     - 0.9300 V
+     - 0.9064 V
+     - 0.9269 V
      - startup
    * - VOUT after a 100 ms VIN ramp
      - 0.9083 V

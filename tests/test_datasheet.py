@@ -137,6 +137,16 @@ def test_worst_picks_by_limit_in_either_order(order):
     assert math.isnan(datasheet.worst([0.9, math.nan][::order], window))
 
 
+def test_unit_shown_from_the_figure_name_when_the_row_has_none():
+    slack = datasheet.Row("flow_setup", "flow.setup_slack_ns", minimum=0)
+    count = datasheet.Row("rtl_failures", "rtl.failures", maximum=0)
+    given = datasheet.Row("iq", "iq.iq_ua", maximum=2.5, unit="uA")
+    assert datasheet.limit_text(slack) == "at least 0 ns"
+    assert datasheet.number(7997.3, slack.shown_unit) == "7997 ns"
+    assert datasheet.limit_text(count) == "at most 0"
+    assert given.shown_unit == "uA"
+
+
 # UNMET ROWS
 
 def test_stretch_row_missed_is_stated(document):
