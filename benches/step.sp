@@ -49,5 +49,18 @@ save v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
 tran 0.05u 300u
 wrdata step_2.dat v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
 echo "POINT step 2 ifrom=200e-6 ito=1e-6 tstep=100e-6 tstop=300e-6 tsettle=280e-6 vlow=0.855 vhigh=0.945"
+destroy all
+
+* wake-up, 1 to 200 uA
+alterparam ifrom = 1u
+alterparam ito = 200u
+reset
+delete all
+op
+print all > step_3.op
+save v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
+tran 0.05u 300u
+wrdata step_3.dat v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)
+echo "POINT step 3 ifrom=1e-6 ito=200e-6 tstep=100e-6 tstop=300e-6 tsettle=280e-6 vlow=0.855 vhigh=0.945"
 .endc
 .end

@@ -663,7 +663,7 @@ def step_data(run):
     waves = {}
     for corner in CORNERS:
         folder = folder_of(run, "step", corner)
-        bench = bench_run(folder, "step", 3)
+        bench = bench_run(folder, "step", post.BENCHES["step"][0])
         checked(post.step_response, folder, bench, 0)
         point, wave = checked(bench.tran, folder, 0, post.STEP_KEYS)
         waves[corner] = (point.keys, wave.scale, wave["v(vout)"])

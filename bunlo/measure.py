@@ -74,6 +74,11 @@ def reentry_time(time, value, tstep, low, high):
     return float(t[last] + fraction * (t[last + 1] - t[last]) - tstep)
 
 
+def band_return_time(time, value, tstep, band):
+    """Time from tstep until |value| stays within band; zero if it never leaves, nan if it ends outside."""
+    return reentry_time(time, value, tstep, -band, band)
+
+
 # FIRST CROSSING
 
 def first_fall(sweep, value, level):

@@ -18,6 +18,12 @@ DRIVEN_NODES = ("vin", "vtest", "ref")  # the bench drives these from outside, a
 
 WINDOW_KEYS = ("tsettle", "tstop")
 STEP_KEYS = ("tstep", "tsettle", "tstop", "vlow", "vhigh")
+STEP_POINTS = 4
+RELEASE_POINTS = (1, 2)  # 100 to 10 uA and 200 to 1 uA
+WAKEUP_POINT = 3  # 1 to 200 uA
+WELL_RETURN_POINT = 2
+WELL_RETURN_BAND = 5e-3  # V of VIN - NW that counts as the well back at VIN
+WELL_RETURN_VECTORS = ("v(vin)", "v(xdut.xcore.nw)")
 READ_KEYS = ("tread", "tstop")
 RAMP_KEYS = ("iload", "tramp", "rate", "tend")
 
@@ -65,9 +71,7 @@ class Run:
             wave = read(self.folder / name)
         except WaveError as error:
             raise PointFailure(f"{describe(point)}: {error}") from None
-        missing = [vector for vector in vectors if vector not in wave.vectors]
-        if missing:
-            raise PointFailure(f"{describe(point)}: {name} has no {' '.join(missing)}")
+        check_vectors(point, wave, vectors)
         return wave
 
     def tran(self, k, keys=WINDOW_KEYS, vectors=("v(vout)",), settle=True):
@@ -98,6 +102,12 @@ class Run:
 def describe(point):
     conditions = " ".join(f"{key}={point.keys[key]:g}" for key in ("vin", "iload") if key in point.keys)
     return f"point {point.index}" + (f" ({conditions})" if conditions else "")
+
+
+def check_vectors(point, wave, vectors):
+    missing = [vector for vector in vectors if vector not in wave.vectors]
+    if missing:
+        raise PointFailure(f"{describe(point)}: {wave.path.name} has no {' '.join(missing)}")
 
 
 def check_operating_point(point, path):
@@ -249,18 +259,36 @@ def step_response(run, k):
     before = measure.time_mean(time, vout, tpre, keys["tstep"])
     response = {"undershoot": measure.undershoot(time, vout, keys["tstep"], before),
                 "overshoot": measure.overshoot(time, vout, keys["tstep"], before)}
-    if k > 0:
+    if k in RELEASE_POINTS:
         response["reentry"] = measure.reentry_time(time, vout, keys["tstep"], keys["vlow"], keys["vhigh"])
         if np.isnan(response["reentry"]):
             raise PointFailure(f"{describe(point)}: VOUT ends outside {keys['vlow']:g} to {keys['vhigh']:g} V")
+
+    # a well that has not come back fails its own figure and leaves the point's VOUT figures standing
+    if k == WELL_RETURN_POINT:
+        response["well_return"] = run.attempt(well_return, point, wave)
     return response
 
 
+def well_return(run, point, wave):
+    """Time from the edge until VIN - NW stays within 5 mV."""
+    check_vectors(point, wave, WELL_RETURN_VECTORS)
+    bias = wave["v(vin)"] - wave["v(xdut.xcore.nw)"]
+    settling = measure.band_return_time(wave.scale, bias, point.keys["tstep"], WELL_RETURN_BAND)
+    if np.isnan(settling):
+        raise PointFailure(f"{describe(point)}: VIN - NW ends at {bias[-1] * 1e3:.3g} mV, outside "
+                           f"{WELL_RETURN_BAND * 1e3:g} mV")
+    return settling
+
+
 def step(run):
-    responses = [run.attempt(step_response, k) or {} for k in range(3)]
+    responses = [run.attempt(step_response, k) or {} for k in range(STEP_POINTS)]
+    releases = [responses[k] for k in RELEASE_POINTS]
     return {"undershoot_mv": figure(responses[0].get("undershoot"), 1e3),
-            "overshoot_mv": worst([figure(r.get("overshoot"), 1e3) for r in responses[1:]]),
-            "reentry_us": worst([figure(r.get("reentry"), 1e6) for r in responses[1:]])}
+            "overshoot_mv": worst([figure(response.get("overshoot"), 1e3) for response in releases]),
+            "reentry_us": worst([figure(response.get("reentry"), 1e6) for response in releases]),
+            "wakeup_mv": figure(responses[WAKEUP_POINT].get("undershoot"), 1e3),
+            "well_return_us": figure(responses[WELL_RETURN_POINT].get("well_return"), 1e6)}
 
 
 def probe_gain(voltage_run, current_run):
@@ -422,7 +450,7 @@ BENCHES = {
     "mc": (1, mc),
     "iq": (1, iq),
     "ignd": (1, ignd),
-    "step": (3, step),
+    "step": (STEP_POINTS, step),
     "loop": (1, loop),
     "startup": (1, startup),
     "startslow": (1, startup),

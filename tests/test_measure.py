@@ -83,6 +83,22 @@ def test_reentry_never_left_and_never_back():
     assert np.isnan(measure.reentry_time(time, np.array([0.9, 0.96, 0.95]), 0.0, 0.855, 0.945))
 
 
+def test_band_return_counts_both_sides():
+    time = np.array([0, 1, 2, 3, 4, 5, 6, 7]) * 1e-6
+    value = np.array([0.0, 0.0, 0.060, 0.030, 0.004, -0.009, 0.001, 0.0])
+    # back inside 5 mV at 3.96 us, out again below -5 mV, and in for good at 5.4 us
+    assert measure.band_return_time(time, value, 1e-6, 5e-3) == pytest.approx(4.4e-6, abs=1e-12)
+    assert measure.band_return_time(time, -value, 1e-6, 5e-3) == pytest.approx(4.4e-6, abs=1e-12)
+
+
+def test_band_return_never_left_and_never_back():
+    time = np.array([0, 1, 2, 3]) * 1e-6
+    # outside only before the edge, and exactly on the edge of the band
+    assert measure.band_return_time(time, np.array([0.02, 0.005, -0.004, 0.0]), 1e-6, 5e-3) == 0.0
+    assert np.isnan(measure.band_return_time(time, np.array([0.0, 0.0, 0.02, 0.006]), 1e-6, 5e-3))
+    assert np.isnan(measure.band_return_time(time, np.array([0.0, 0.0, 0.0, -0.006]), 1e-6, 5e-3))
+
+
 # DC SWEEP
 
 def test_first_fall():

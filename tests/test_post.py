@@ -317,12 +317,31 @@ def test_mc_collapse_past_the_drive_limit(tmp_path, capsys):
 
 STEP = {"tpre": 1e-5, "tstep": 2e-5, "tsettle": 8e-5, "tstop": 1e-4, "vlow": 0.855, "vhigh": 0.945}
 
+# a 150 mV dip, releases peaking 60 and 90 mV up, a 280 mV wake-up dip
+STEP_PEAKS = (0.75, 0.96, 0.99, 0.62)
 
-def step_folder(folder, peaks, keys=STEP):
+# VIN - NW of each point: its depth, and how far NW then rises above VIN
+STEP_WELLS = ((0.0, 0.0), (0.02, 0.0), (0.06, 0.01), (0.03, 0.0))
+
+
+def well_bias(time, depth, above):
+    """VIN - NW, out to depth 3 us after the edge and back at 15 us, then NW above VIN by above at 20 us.
+
+    Each 5 mV crossing lies inside a straight segment, so interpolating between samples finds it exactly.
+    """
+    corners = STEP["tstep"] + np.array([1, 3, 15, 20, 30]) * 1e-6
+    return np.interp(time, corners, [0.0, depth, 0.0, -above, 0.0])
+
+
+def step_folder(folder, peaks=STEP_PEAKS, keys=STEP, wells=STEP_WELLS, drop=None):
     lines = []
     for k, peak in enumerate(peaks):
         time, vout = pulse_wave(0.9, peak, STEP["tstep"], STEP["tstop"])
-        write_wave(folder / f"step_{k}.dat", "time", time, {"v(vout)": vout})
+        vectors = {"v(vout)": vout, "v(vin)": np.full(time.size, 1.2),
+                   "v(xdut.xcore.nw)": 1.2 - well_bias(time, *wells[k])}
+        if drop and k == drop[0]:
+            del vectors[drop[1]]
+        write_wave(folder / f"step_{k}.dat", "time", time, vectors)
         lines.append(point_line("step", k, **keys))
     write_log(folder, lines)
     return folder
@@ -333,18 +352,66 @@ def reentry_us(peak):
     return 1.0 + 4.0 * (peak - 0.945) / (peak - 0.9)
 
 
-@pytest.mark.parametrize("peaks", [(0.75, 0.96, 0.99), (0.75, 0.99, 0.96)])
+# point 2's NW is last more than 5 mV above VIN 25 us after the edge
+WELL_RETURN_US = 25.0
+
+STEP_FIGURES = {"undershoot_mv": 150.0, "overshoot_mv": 90.0, "reentry_us": reentry_us(0.99), "wakeup_mv": 280.0,
+                "well_return_us": WELL_RETURN_US}
+
+
+def assert_step_figures(figures, failed=()):
+    for name, value in STEP_FIGURES.items():
+        if name in failed:
+            assert np.isnan(figures[name]), name
+        else:
+            assert figures[name] == pytest.approx(value, abs=1e-4), name
+
+
+@pytest.mark.parametrize("peaks", [(0.75, 0.96, 0.99, 0.62), (0.75, 0.99, 0.96, 0.62)])
 def test_step_takes_worst_release_in_either_order(tmp_path, capsys, peaks):
     code, figures, _ = figures_of("step", step_folder(tmp_path, peaks), capsys)
     assert code == 0
-    assert figures["undershoot_mv"] == pytest.approx(150.0, abs=1e-3)
-    assert figures["overshoot_mv"] == pytest.approx(90.0, abs=1e-3)
-    assert figures["reentry_us"] == pytest.approx(reentry_us(0.99), abs=1e-4)
+    assert_step_figures(figures)
+
+
+def test_step_wakeup_and_well_return_from_their_own_points(tmp_path, capsys):
+    # wrong readings: 150 mV from point 0, 12 and 13 us from points 1 and 3, 45 us from the start of the
+    # run, 14 us if NW above VIN were let pass, and 13 us with a 10 mV band
+    code, figures, _ = figures_of("step", step_folder(tmp_path), capsys)
+    assert code == 0
+    assert figures["wakeup_mv"] == pytest.approx(280.0, abs=1e-3)
+    assert figures["well_return_us"] == pytest.approx(WELL_RETURN_US, abs=1e-3)
+
+
+def test_step_well_inside_band_reads_zero(tmp_path, capsys):
+    wells = STEP_WELLS[:2] + ((0.0049, 0.0049),) + STEP_WELLS[3:]
+    code, figures, _ = figures_of("step", step_folder(tmp_path, wells=wells), capsys)
+    assert code == 0 and figures["well_return_us"] == 0.0
+
+
+def test_step_well_ending_outside_fails_alone(tmp_path, capsys):
+    folder = step_folder(tmp_path)
+    time, vout = pulse_wave(0.9, 0.99, STEP["tstep"], STEP["tstop"])
+    nw = np.where(time < STEP["tstep"], 1.2, 1.192)
+    write_wave(folder / "step_2.dat", "time", time, {"v(vout)": vout, "v(vin)": np.full(time.size, 1.2),
+                                                       "v(xdut.xcore.nw)": nw})
+    code, figures, err = figures_of("step", folder, capsys)
+    assert code == 1
+    assert_step_figures(figures, failed=("well_return_us",))
+    assert "point 2: VIN - NW ends at 8 mV, outside 5 mV" in err
+
+
+@pytest.mark.parametrize("vector", ["v(vin)", "v(xdut.xcore.nw)"])
+def test_step_well_vector_missing_fails_alone(tmp_path, capsys, vector):
+    code, figures, err = figures_of("step", step_folder(tmp_path, drop=(2, vector)), capsys)
+    assert code == 1
+    assert_step_figures(figures, failed=("well_return_us",))
+    assert f"point 2: step_2.dat has no {vector}" in err
 
 
 def test_step_level_before_edge_without_tpre(tmp_path, capsys):
     keys = {key: value for key, value in STEP.items() if key != "tpre"} | {"tsettle": 9e-5}
-    folder = step_folder(tmp_path, (0.75, 0.96, 0.99), keys)
+    folder = step_folder(tmp_path, keys=keys)
     # the final window is 10 us long, so the level is taken from 10 to 20 us, after this 5 mV offset
     time, vout = pulse_wave(0.9, 0.75, STEP["tstep"], STEP["tstop"])
     write_wave(folder / "step_0.dat", "time", time, {"v(vout)": vout + np.where(time < 5e-6, 0.005, 0.0)})
@@ -353,23 +420,98 @@ def test_step_level_before_edge_without_tpre(tmp_path, capsys):
 
 
 def test_step_release_ending_outside_fails(tmp_path, capsys):
-    folder = step_folder(tmp_path, (0.75, 0.96, 0.99))
-    time, vout = settling(0.95, STEP["tstop"], start=0.9)
-    write_wave(folder / "step_2.dat", "time", time, {"v(vout)": np.where(time < STEP["tstep"], 0.9, vout)})
+    folder = step_folder(tmp_path)
+    time, _ = pulse_wave(0.9, 0.99, STEP["tstep"], STEP["tstop"])
+    vout = np.where(time < STEP["tstep"], 0.9, 0.95 - 0.05 * np.exp(-(time - STEP["tstep"]) / 2e-6))
+    write_wave(folder / "step_2.dat", "time", time, {"v(vout)": vout})
     code, figures, err = figures_of("step", folder, capsys)
     assert code == 1
-    assert figures["undershoot_mv"] == pytest.approx(150.0, abs=1e-3)
-    assert np.isnan(figures["overshoot_mv"]) and np.isnan(figures["reentry_us"])
-    assert "point 2" in err
+    assert_step_figures(figures, failed=("overshoot_mv", "reentry_us", "well_return_us"))
+    assert "point 2: VOUT ends outside 0.855 to 0.945 V" in err
 
 
 def test_step_unsettled_before_edge_fails(tmp_path, capsys):
-    folder = step_folder(tmp_path, (0.75, 0.96, 0.99))
+    folder = step_folder(tmp_path)
     time, vout = pulse_wave(0.9, 0.75, STEP["tstep"], STEP["tstop"])
     write_wave(folder / "step_0.dat", "time", time, {"v(vout)": vout + np.where(time < STEP["tstep"], 200.0 * time, 0)})
     code, figures, err = figures_of("step", folder, capsys)
-    assert code == 1 and np.isnan(figures["undershoot_mv"])
+    assert code == 1
+    assert_step_figures(figures, failed=("undershoot_mv",))
     assert "point 0: not settled" in err
+
+
+def spoil_missing(path):
+    path.unlink()
+
+
+def spoil_cut(path):
+    text = path.read_text()
+    path.write_text(text[: text.index("\n", len(text) // 2) + 7])
+
+
+def spoil_garbled(path):
+    lines = path.read_text().splitlines(True)
+    lines[300] = lines[300].replace("e-", "x-", 1)
+    path.write_text("".join(lines))
+
+
+def spoil_early_stop(path):
+    lines = path.read_text().splitlines(True)
+    path.write_text("".join(lines[:700]))
+
+
+def spoil_unsettled_end(path):
+    time, vout = pulse_wave(0.9, 0.62, STEP["tstep"], STEP["tstop"])
+    ramp = np.clip(time - STEP["tsettle"] + 1e-5, 0.0, None) * 200.0
+    write_wave(path, "time", time, {"v(vout)": vout - ramp, "v(vin)": np.full(time.size, 1.2)})
+
+
+def spoil_rails(path):
+    time, vout = pulse_wave(0.9, 0.62, STEP["tstep"], STEP["tstop"])
+    write_wave(path, "time", time, {"v(vout)": vout, "v(vin)": np.full(time.size, 1.2),
+                                    "v(xdut.xcore.nw)": np.full(time.size, 1.35)})
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (spoil_missing, "point 3: step_3.dat: missing"),
+    (spoil_cut, "point 3: step_3.dat: cut short"),
+    (spoil_garbled, "point 3: step_3.dat: line 301"),
+    (spoil_early_stop, "point 3: stopped at"),
+    (spoil_unsettled_end, "point 3: not settled, VOUT moves -0.2 mV/us"),
+    (spoil_rails, "point 3: v(xdut.xcore.nw) is 1.35 V"),
+])
+def test_step_wakeup_failing_fails_alone(tmp_path, capsys, spoil, message):
+    folder = step_folder(tmp_path)
+    spoil(folder / "step_3.dat")
+    code, figures, err = figures_of("step", folder, capsys)
+    assert code == 1
+    assert_step_figures(figures, failed=("wakeup_mv",))
+    assert message in err
+
+
+def test_step_release_point_missing_takes_its_figures(tmp_path, capsys):
+    folder = step_folder(tmp_path)
+    (folder / "step_2.dat").unlink()
+    code, figures, err = figures_of("step", folder, capsys)
+    assert code == 1
+    assert_step_figures(figures, failed=("overshoot_mv", "reentry_us", "well_return_us"))
+    assert "point 2: step_2.dat: missing" in err
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda line: "", "3 POINT lines for step, 4 needed (missing 3)"),
+    (lambda line: line.replace("tstep=2e-05", "tstep=2e-05us"), "key 'tstep=2e-05us' is not name=number"),
+    (lambda line: line.replace("POINT step 3", "POINT step 4"), "point index '4' outside 0 to 3"),
+])
+def test_step_bad_wakeup_point_line_fails(tmp_path, capsys, edit, message):
+    folder = step_folder(tmp_path)
+    log = folder / "run.log"
+    log.write_text("".join(edit(line) if line.startswith("POINT step 3") else line
+                           for line in log.read_text().splitlines(True)))
+    code, figures, err = figures_of("step", folder, capsys)
+    assert code == 1 and all(np.isnan(value) for value in figures.values())
+    assert set(figures) == set(STEP_FIGURES)
+    assert message in err
 
 
 # LOOP

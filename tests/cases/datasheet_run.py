@@ -237,8 +237,8 @@ def write_reg(folder):
 
 def write_step(folder):
     lines = []
-    for k in range(3):
-        time, vout = pulse_wave(0.905, 0.79 if k == 0 else 1.0, 100e-6, 300e-6)
+    for k in range(4):
+        time, vout = pulse_wave(0.905, 0.79 if k in (0, 3) else 1.0, 100e-6, 300e-6)
         write_wave(folder / f"step_{k}.dat", "time", time, {"v(vout)": vout})
         lines.append(point_line("step", k, tstep=100e-6, tstop=300e-6, tsettle=280e-6, vlow=0.855, vhigh=0.945))
     write_log(folder, lines)
