@@ -8,7 +8,13 @@ xdut vin 0 vout ref vtest vwh vwl c0 c1 c2 c3 okh okl bunlo_ldo
 .param iload=200u
 Vsupply vsrc 0 {vdd}
 Rsupply vsrc vin 1
-Iload vout 0 pwl(0 {iload} 150u {iload} 1150u {iload+1m})
+
+* LOAD
+* The ramp's current in volts on node ramp. The load draws it in full while VOUT is above
+* 0.2 V, as a real one does, and lets go as VOUT nears ground, so the collapse past the drive
+* limit cannot drive VOUT below VSS.
+Vramp ramp 0 pwl(0 {iload} 150u {iload} 1150u {iload+1m})
+Bload vout 0 I = v(ramp) * tanh(max(v(vout), 0) / 0.05)
 
 .control
 set wr_singlescale

@@ -670,6 +670,21 @@ def step_data(run):
     return waves
 
 
+def wake_data(run):
+    """VOUT on the step bench's 1 to 200 uA wake-up (point 3) and its 200 to 1 uA release (point 2)."""
+    waves = {}
+    for corner in CORNERS:
+        folder = folder_of(run, "step", corner)
+        bench = bench_run(folder, "step", post.BENCHES["step"][0])
+        pair = []
+        for k in (3, 2):
+            checked(post.step_response, folder, bench, k)
+            point, wave = checked(bench.tran, folder, k, post.STEP_KEYS)
+            pair.append((point.keys, wave.scale, wave["v(vout)"]))
+        waves[corner] = pair
+    return waves
+
+
 def loop_curve(folder):
     """Loop gain over frequency from the loop bench's two probe runs, checked as the bench's figures are."""
     bench = bench_run(folder, "loop", 1)
@@ -887,6 +902,25 @@ def plot_step(waves):
     axis.set_ylabel("VOUT (mV)")
     axis.legend()
     axis.grid(True, alpha=0.3)
+    return png(figure)
+
+
+def plot_wake(waves):
+    figure, axes = new_figure(1, 2, sharey=True)
+    titles = ("1 to 200 uA", "200 to 1 uA")
+    for corner, pair in waves.items():
+        for axis, (keys, time, vout) in zip(axes, pair):
+            shown = (time >= keys["tstep"] - 10e-6) & (time <= keys["tstep"] + 90e-6)
+            axis.plot((time[shown] - keys["tstep"]) * 1e6, vout[shown] * 1e3, color=CORNER_COLOURS[corner],
+                      label=corner)
+    for axis, title in zip(axes, titles):
+        axis.axhline(945, color="grey", linewidth=0.8, linestyle=":")
+        axis.axhline(855, color="grey", linewidth=0.8, linestyle=":")
+        axis.set_title(title)
+        axis.set_xlabel("Time from the load edge (us)")
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("VOUT (mV)")
+    axes[0].legend()
     return png(figure)
 
 
@@ -1171,6 +1205,12 @@ class Datasheet:
         if name:
             text += figure_block(name, "Load step", (
                 f"VOUT on a 10 to 100 uA load step with a 1 us edge (step bench, {tag('step')}, {run.source})."))
+        name = self.plot("datasheet_wake.png", plot_wake, self.attempt(wake_data, run))
+        if name:
+            text += figure_block(name, "Wake-up and release", (
+                "VOUT on a 1 to 200 uA load step with a 1 us edge, the wake-up of the node's controller, and on "
+                "the 200 to 1 uA release, with the window's edges dotted (step bench, points 3 and 2, "
+                f"{tag('step')}, {run.source})."))
         models = self.once("models", model_data, run)
         name = self.plot("datasheet_loop.png", plot_loop, self.attempt(loop_data, run), models)
         if name:

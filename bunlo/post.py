@@ -12,6 +12,7 @@ SETTLE_LIMIT = 0.1e-3 / 1e-6  # V/s, that is 0.1 mV/us
 RIPPLE_LIMIT = 1e-3  # V peak to peak about the fitted line over a settled window
 VOUT_LOW = 0.855  # V, lower edge of the output window
 PHASE_STEP_LIMIT = 90.0  # degrees between neighbouring loop-gain points
+PHASE_CHECK_FLOOR = 1e-3  # |T| below which the phase is not followed: at -60 dB and under it is solver noise
 PSRR_FREQUENCY = 1e3  # Hz, unless the POINT line gives fread
 RAIL_MARGIN = 0.1  # V that a node may stray outside VSS and the highest driven node
 DRIVEN_NODES = ("vin", "vtest", "ref")  # the bench drives these from outside, and the highest bounds the rest
@@ -303,8 +304,11 @@ def probe_gain(voltage_run, current_run):
     if not np.all(np.isfinite(gain)):
         raise ValueError("loop gain not finite")
 
-    # unwrapping cannot tell a fast phase swing from a wrap once a step nears 180 degrees
+    # unwrapping cannot tell a fast phase swing from a wrap once a step nears 180 degrees; far
+    # below unity gain, where the solver's residue sets the phase, a jump decides nothing
     step = np.abs(np.diff(measure.phase_deg(gain)))
+    heard = np.abs(gain) >= PHASE_CHECK_FLOOR
+    step[~(heard[:-1] | heard[1:])] = 0.0
     if step.max() > PHASE_STEP_LIMIT:
         j = int(step.argmax())
         raise ValueError(f"phase moves {step[j]:.0f} degrees between {freq[j]:.3g} and {freq[j + 1]:.3g} Hz, "
@@ -338,6 +342,43 @@ def loop_gain(run):
 
 def loop(run):
     return run.attempt(loop_gain) or dict.fromkeys(("pm_deg", "ugf_khz", "gain_margin_db"), float("nan"))
+
+
+# LOOP WITH A GATE PATH HELD ON
+
+FORCED_POINTS = {0: "down", 1: "up"}
+PATH_ON = 0.1  # V across a path's input diode (PD above VSS, PU below VIN) that shows it conducts
+
+
+def path_node(run, k, point):
+    """Voltage across the input diode of the path that point k holds on, from its operating point."""
+    try:
+        listing = read_op(run.folder / f"loopforce_{k}.op")
+    except (WaveError, LogError) as error:
+        raise PointFailure(f"{describe(point)}: {error}") from None
+    names = ("xota.pd",) if FORCED_POINTS[k] == "down" else ("xota.pu", "vin")
+    missing = [name for name in names if name not in listing]
+    if missing:
+        raise PointFailure(f"{describe(point)}: loopforce_{k}.op lists no {' '.join(missing)}")
+    return listing["xota.pd"] if FORCED_POINTS[k] == "down" else listing["vin"] - listing["xota.pu"]
+
+
+def forced_margin(run, k):
+    """Phase margin of point k, failed unless the path it holds on conducts."""
+    point = run.point(k)
+    across = path_node(run, k, point)
+    if not across >= PATH_ON:
+        raise PointFailure(f"{describe(point)}: the {FORCED_POINTS[k]} path does not conduct ({across * 1e3:.3g} mV "
+                           f"across its diode, {PATH_ON * 1e3:g} mV needed)")
+    margin, _, _ = probe_loop_gain(run, k, f"loopforce_{k}")
+    return margin
+
+
+def loopforce(run):
+    margins = {FORCED_POINTS[k]: figure(run.attempt(forced_margin, k)) for k in FORCED_POINTS}
+    return {"pm_deg": float(np.min(list(margins.values()))),
+            "pm_down_deg": margins["down"],
+            "pm_up_deg": margins["up"]}
 
 
 def startup(run):
@@ -452,6 +493,7 @@ BENCHES = {
     "ignd": (1, ignd),
     "step": (STEP_POINTS, step),
     "loop": (1, loop),
+    "loopforce": (len(FORCED_POINTS), loopforce),
     "startup": (1, startup),
     "startslow": (1, startup),
     "psrr": (1, psrr),

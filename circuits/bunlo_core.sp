@@ -55,15 +55,25 @@ xsense3 S2 G S3 VIN sky130_fd_pr__pfet_01v8 w=3.5 l=0.18 as=1.015 ad=1.015 ps=7.
 xsense4 S3 G VIN VIN sky130_fd_pr__pfet_01v8 w=3.5 l=0.18 as=1.015 ad=1.015 ps=7.58 pd=7.58
 
 * WELL PULL-UP
-* 20 nA from IBN holds NW at VIN while the pull-down is idle
-xpullref VBU IBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpulldiode VBU VBU VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xpullup NW VBU VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* 2.0 Mohm against the well capacitance (time constant near 15 us) returns NW to within 5 mV
+* of VIN about 50 us after the pull-down stops
+xpullup1 NW PULLUP1 VSS sky130_fd_pr__res_high_po w=0.35 l=167.4
+xpullup2 PULLUP1 PULLUP2 VSS sky130_fd_pr__res_high_po w=0.35 l=167.4
+xpullup3 PULLUP2 PULLUP3 VSS sky130_fd_pr__res_high_po w=0.35 l=167.4
+xpullup4 PULLUP3 PULLUP4 VSS sky130_fd_pr__res_high_po w=0.35 l=167.4
+xpullup5 PULLUP4 PULLUP5 VSS sky130_fd_pr__res_high_po w=0.35 l=167.4
+xpullup6 PULLUP5 PULLUP6 VSS sky130_fd_pr__res_high_po w=0.35 l=167.4
+xpullup7 PULLUP6 PULLUP7 VSS sky130_fd_pr__res_high_po w=0.35 l=167.4
+xpullup8 PULLUP7 PULLUP8 VSS sky130_fd_pr__res_high_po w=0.35 l=167.4
+xpullup9 PULLUP8 PULLUP9 VSS sky130_fd_pr__res_high_po w=0.35 l=167.4
+xpullup10 PULLUP9 PULLUP10 VSS sky130_fd_pr__res_high_po w=0.35 l=167.4
+xpullup11 PULLUP10 PULLUP11 VSS sky130_fd_pr__res_high_po w=0.35 l=167.4
+xpullup12 PULLUP11 VIN VSS sky130_fd_pr__res_high_po w=0.35 l=167.4
 
 * WELL PULL-DOWN
-* An uncapped 1/8 copy of the gate driver is compared with 0.6 times 1/8 of the driver cap.
-* Only the excess is mirrored onto NW. It appears once DRV rises past the level the gate path
-* needs, which at ss and VIN 1.0 V happens when G reaches its floor near 50 mV.
+* An uncapped 1/8 copy of the gate driver is compared with 0.7 times 1/8 of the driver cap,
+* which keeps NW at VIN at 100 uA, ss, 0 C, where G is already within 15 mV of its floor.
+* Only the excess is mirrored onto the clamp's steering pair.
 xwellcopy WP DRV SW VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xwellres1 SW WELLRES1 VSS sky130_fd_pr__res_high_po w=0.35 l=167.4
 xwellres2 WELLRES1 WELLRES2 VSS sky130_fd_pr__res_high_po w=0.35 l=167.4
@@ -73,28 +83,94 @@ xwellres5 WELLRES4 WELLRES5 VSS sky130_fd_pr__res_high_po w=0.35 l=167.4
 xwellres6 WELLRES5 WELLRES6 VSS sky130_fd_pr__res_high_po w=0.35 l=167.4
 xwellres7 WELLRES6 WELLRES7 VSS sky130_fd_pr__res_high_po w=0.35 l=167.4
 xwellres8 WELLRES7 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=167.4
-xwelldiode WP WP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xwellmirror WE WP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xwellref WE IBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.9 l=4 as=0.261 ad=0.261 ps=2.38 pd=2.38
+* With the resistive pull-up the forward bias is proportional to the pull-down current, so the
+* PMOS mirror gets 10 um2 a device for matching.
+xwelldiode WP WP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xwellmirror WE WP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xwellref WE IBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=4 as=0.3045 ad=0.3045 ps=2.68 pd=2.68
 xwellexcess WE WE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* The pull-down passes through a PMOS gated by G, so the well moves only while the gate is
-* near its floor. Without it a short DRV excursion at light load pumps NW down faster than
-* the pull-up restores it, and the loop falls into a slow relaxation cycle.
-xwellgate ND G NW NW sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xwelldown ND WE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xwelldown STEER WE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* FLOOR DETECTOR
+* G has two floors. Mostly the driver cap holds G where the drive replica carries the cap
+* current, 0.14 to 0.21 V at VIN 1.0 V and 70 C. At ss and 0 C the replica needs more, and G
+* falls onto the node under the cap device, which leaves saturation. FLOOR compares a copy of
+* the replica at half its density with a 5/12 copy of the cap device and its degeneration. A
+* unit on IBN with its source on G, mirrored four times, catches the cold floor and puts at
+* most 7 nA into G, only near that floor. Away from the floor the switch ties WP to VIN, so
+* no excess reaches NW during a catch.
+* replica copy at half density, kept in replica units because narrower pfet units run 1.5 to
+* 3 times the density at ss
+xfloorsense1 FLOOR G F1 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense2 F1 G F2 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense3 F2 G F3 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense4 F3 G F4 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense5 F4 G F5 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense6 F5 G F6 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense7 F6 G F7 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense8 F7 G F8 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense9 F8 G F9 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense10 F9 G F10 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense11 F10 G F11 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense12 F11 G F12 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense13 F12 G F13 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense14 F13 G F14 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense15 F14 G F15 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense16 F15 G F16 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense17 F16 G F17 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense18 F17 G F18 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense19 F18 G F19 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense20 F19 G F20 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense21 F20 G F21 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense22 F21 G F22 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense23 F22 G F23 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense24 F23 G F24 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense25 F24 G F25 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense26 F25 G F26 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense27 F26 G F27 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense28 F27 G F28 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense29 F28 G F29 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense30 F29 G F30 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense31 F30 G F31 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense32 F31 G F32 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense33 F32 G F33 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense34 F33 G F34 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense35 F34 G F35 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense36 F35 G F36 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense37 F36 G F37 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense38 F37 G F38 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense39 F38 G F39 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xfloorsense40 F39 G VIN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+* cap copy, 5/12 of xcap with 12/5 of its 169 kOhm
+xfloorcap FLOOR IBN FC VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xfloorres1 FC FLOORRES1 VSS sky130_fd_pr__res_high_po w=0.35 l=202.89
+xfloorres2 FLOORRES1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=202.89
+* cold-floor detector
+xfloordetect FD IBN G VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfloordiode FD FD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfloorassist1 FLOOR FD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfloorassist2 FLOOR FD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfloorassist3 FLOOR FD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfloorassist4 FLOOR FD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* regular-Vt switch, so it stays off with FLOOR a few hundred mV below VIN
+xfloorswitch WP FLOOR VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * DIODE-REPLICA CLAMP
 * One pass unit in its own well, source and gate on VIN and drain on VOUT, copies both junctions
-* of a unit in area and perimeter. NA sinks 13 nA and the reference diode takes about 6 nA of it,
-* so the replica carries about 7 nA and the array's 14 units 14 times that at the clamp. A drain
-* on VIN as well would also leave Magic to give the whole VIN diffusion to this one device.
+* of a unit in area and perimeter. It carries the whole 13 nA sink, so the array's 14 units
+* carry 14 times that with NW at NA. A drain on VIN as well would also leave Magic to give the
+* whole VIN diffusion to this one device.
 xjunction VOUT VIN VIN NA sky130_fd_pr__pfet_01v8 w=12 l=0.18 as=3.48 ad=3.48 ps=24.58 pd=24.58
 xclampsink NA IBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xclampfeed VB VBU VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xclampref VB VB NA VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=4 as=0.87 ad=0.87 ps=7.58 pd=7.58
-* follower from VIN, ten times the reference diode: it takes over the pull-down current before
-* NW falls below NA
-xclamp VIN VB NW VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=4 as=8.7 ad=8.7 ps=60.58 pd=60.58
+* The pull-down sinks STEER, and NA drives a gate only. As NW nears NA the pull-down current
+* moves to the VIN side, two units against one, so NW stays above NA while the pull-down is
+* under three times the pull-up current. That is 0.55 uA or more at the clamp, where the
+* pull-down reaches 0.31 uA at most.
+* A larger ratio holds NW further above NA and costs forward bias at the drive limit. Wide
+* units keep their Vgs low, which leaves the pull-down more drain voltage there at ss, 0 C.
+xsteerwell STEER NW NW VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xsteerclamp1 VIN NA STEER VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xsteerclamp2 VIN NA STEER VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * WELL PATH COMPENSATION
 * 7.2 pF in four plates of 30 by 30 um

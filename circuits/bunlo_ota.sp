@@ -30,8 +30,9 @@ xstartsink SU IBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps
 xstartkick VBP SU VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * ERROR AMPLIFIER
-* base tail 0.5 uA; the sense copy adds about pass current / 200 through the strap
-xtail TAIL VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* base tail 1 uA, so DRV crosses its range within the 1 us load edges; the sense copy adds
+* about pass current / 200 through the strap
+xtail TAIL VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
 xstrap ISNS TAIL sky130_fd_pr__res_generic_po w=0.33 l=1
 * lvt pair at 100 um2 a device, NMOS mirror at 50 um2
 xinref X REF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=20 l=5 as=5.8 ad=5.8 ps=40.58 pd=40.58
@@ -75,94 +76,99 @@ xcc22 CZ G sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * Rz is high_po, not xhigh_po: CZ has no other DC path, and with xhigh_po there the operating
 * point could settle with G above VIN and VOUT below ground.
 * About 40 kOhm. The margin at ss, 0 C with low passives wants more, the gain margin at ff
-* and 200 uA less. A larger Cc slows the release at ff, where VOUT's fall drags G down
-* through Cc against the hold current.
+* and 200 uA less.
 xrz VOUT CZ VSS sky130_fd_pr__res_high_po w=0.35 l=40
 
-* TRANSIENT BOOSTER
-* The standing current is a quarter of the driver current, from a degenerated copy of the
-* driver, so the drive replica supplies it at every load and nothing at G depends on the
-* difference of two unrelated currents. The gate bias device is 1/76 of the booster, so SB
-* sits near 0.1 V and the sink stays saturated.
-xboostsink SB DRV SBD VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xboostdegen1 SBD BOOSTDEGEN1 VSS sky130_fd_pr__res_high_po w=0.35 l=167.38
-xboostdegen2 BOOSTDEGEN1 BOOSTDEGEN2 VSS sky130_fd_pr__res_high_po w=0.35 l=167.38
-xboostdegen3 BOOSTDEGEN2 BOOSTDEGEN3 VSS sky130_fd_pr__res_high_po w=0.35 l=167.38
-xboostdegen4 BOOSTDEGEN3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=167.38
-xboostbias VBB VBB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xboostfeed VBB VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 as=0.15 ad=0.15 ps=1.58 pd=1.58
-xboost G VBB SB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xcboost1 VOUT SB sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
-xcboost2 VOUT SB sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
+* DOWN PATH
+* The catch copies the FB input device with its source on DRV, so it conducts only once DRV
+* nears TAIL, where the pair current no longer fits the gate driver, and then takes the
+* imbalance. Its body sits on TAIL with the pair, which keeps the well capacitance off DRV.
+xdowncatch PD FB DRV TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* about 6 nA of dead zone, so the catch's leakage at rest reaches nothing
+xdownzone PD IBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xdowndiode PD PD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* 80 IBN units cap the sink near 4.8 uA: at heavy load the path then slews G at a fixed current
+* instead of adding loop gain through Rz and the pass array
+xdownsink G PD DC2 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xdowncap DC2 IBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=4 as=23.2 ad=23.2 ps=160.58 pd=160.58
 
-* RELEASE PATH
-* A small comparator on REF and FB with its own 27 nA tail. Its mirror passes 0.8 of the REF-side
-* current, so P falls once FB is about 14 mV above REF (VOUT about 42 mV high) and Q rises.
-* The pair is 50 um2 a device so that the trip stays above the light-load VOUT at 3 sigma.
-xreltail RT VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xrelref RX REF RT RT sky130_fd_pr__pfet_01v8_lvt w=10 l=5 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xrelfb P FB RT RT sky130_fd_pr__pfet_01v8_lvt w=10 l=5 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xreldiode RX RX VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xrelmirror P RX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xrelinv Q P VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xrelload Q VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* While Q is high, G is pulled up by 540 times a G-gated copy of the drive replica (24 of its
-* units in series). The pull-up fades as the pass turns off, so G stops near the light-load
-* level instead of at VIN, which would leave the driver a long slew back and start a
-* relaxation cycle. At 540 the pass carries about the load current when Q falls at ff, 70 C,
-* so VOUT does not rebound over the window; a larger ratio leaves VOUT still moving at ss
-* 200 us after the release.
-xrelsense1 RS G RS1 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
-xrelsense2 RS1 G RS2 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
-xrelsense3 RS2 G RS3 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
-xrelsense4 RS3 G RS4 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
-xrelsense5 RS4 G RS5 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
-xrelsense6 RS5 G RS6 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
-xrelsense7 RS6 G RS7 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
-xrelsense8 RS7 G RS8 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
-xrelsense9 RS8 G RS9 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
-xrelsense10 RS9 G RS10 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
-xrelsense11 RS10 G RS11 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
-xrelsense12 RS11 G RS12 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
-xrelsense13 RS12 G RS13 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
-xrelsense14 RS13 G RS14 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
-xrelsense15 RS14 G RS15 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
-xrelsense16 RS15 G RS16 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
-xrelsense17 RS16 G RS17 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
-xrelsense18 RS17 G RS18 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
-xrelsense19 RS18 G RS19 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
-xrelsense20 RS19 G RS20 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
-xrelsense21 RS20 G RS21 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
-xrelsense22 RS21 G RS22 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
-xrelsense23 RS22 G RS23 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
-xrelsense24 RS23 G VIN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.31 ad=1.31 ps=9.58 pd=9.58
-xrelsdiode RS RS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xrelsmirror RM RS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xrelswitch PU Q RM VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xrelpdiode PU PU VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xrelpull G PU VIN VIN sky130_fd_pr__pfet_01v8 w=27 l=0.5 as=7.83 ad=7.83 ps=54.58 pd=54.58
-
-* While Q is high VOUT is also discharged at about 1.3 uA (0.9 uA at ss, 2.1 uA at ff), because
-* with the pass off a 1 uA load alone needs over 40 us to bring 300 pF back from the overshoot.
-xreldump VOUT Q DS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xreldumpcap DS IBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
-* holds G at VIN until the bias runs, so VIN ramps with the pass array off
-xrelstart PU SU VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-
-* RELEASE HOLD
-* Below the trip only the replica current lifts G against Cc, so VOUT left there drifts down
-* at about 40 mV/ms, and at ff, 70 C a sample that trips above 0.945 V stays out of the window.
-* HOLD is set with Q and feeds 20 to 30 nA from VBP into G (10 to 15 nA at ss, 30 to 45 nA at
-* ff) until the driver current rises to about 30 nA, which it does only once the loop has VOUT
-* back at its light-load level.
-xholdclear HOLD P HOLDN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xholdkeep HOLDN HOLDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xholdreset HOLDN DRV VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xholdload HOLD VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xholdinv HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xholdinvload HOLDB VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xholdsource HP VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xholdswitch G HOLDB HP VIN sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* UP PATH
+* The catch is twice the mirror output with its source on DRV, so once DRV falls to its floor it
+* supplies the REF-side current that the FB side no longer takes. At rest it carries twice the
+* mirror current times exp(-DRV/nUt), about 2 nA at ff, 70 C and 1 uA, inside the dead zone.
+xupcatch PU X DRV VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* about 6 nA of dead zone
+xupzone PU VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* 3.5 Mohm under the diode makes the output grow as 3 Ic exp(Ic R / nUt): tens of nA from the
+* catch become microamps, while near the edge the path adds little loop gain. A larger mirror
+* puts the path into the loop at rest at ff, 70 C, 1 uA.
+xupres1 VIN UPRES1 VSS sky130_fd_pr__res_high_po w=0.35 l=174.81
+xupres2 UPRES1 UPRES2 VSS sky130_fd_pr__res_high_po w=0.35 l=174.81
+xupres3 UPRES2 UPRES3 VSS sky130_fd_pr__res_high_po w=0.35 l=174.81
+xupres4 UPRES3 UPRES4 VSS sky130_fd_pr__res_high_po w=0.35 l=174.81
+xupres5 UPRES4 UPRES5 VSS sky130_fd_pr__res_high_po w=0.35 l=174.81
+xupres6 UPRES5 UPRES6 VSS sky130_fd_pr__res_high_po w=0.35 l=174.81
+xupres7 UPRES6 UPRES7 VSS sky130_fd_pr__res_high_po w=0.35 l=174.81
+xupres8 UPRES7 UPRES8 VSS sky130_fd_pr__res_high_po w=0.35 l=174.81
+xupres9 UPRES8 UPRES9 VSS sky130_fd_pr__res_high_po w=0.35 l=174.81
+xupres10 UPRES9 UPRES10 VSS sky130_fd_pr__res_high_po w=0.35 l=174.81
+xupres11 UPRES10 UPRES11 VSS sky130_fd_pr__res_high_po w=0.35 l=174.81
+xupres12 UPRES11 UPRES12 VSS sky130_fd_pr__res_high_po w=0.35 l=174.81
+xupres13 UPRES12 UPRES13 VSS sky130_fd_pr__res_high_po w=0.35 l=174.81
+xupres14 UPRES13 UPRES14 VSS sky130_fd_pr__res_high_po w=0.35 l=174.81
+xupres15 UPRES14 UPRES15 VSS sky130_fd_pr__res_high_po w=0.35 l=174.81
+xupres16 UPRES15 UPRES16 VSS sky130_fd_pr__res_high_po w=0.35 l=174.81
+xupres17 UPRES16 UPRES17 VSS sky130_fd_pr__res_high_po w=0.35 l=174.81
+xupres18 UPRES17 UPRES18 VSS sky130_fd_pr__res_high_po w=0.35 l=174.81
+xupres19 UPRES18 UPRES19 VSS sky130_fd_pr__res_high_po w=0.35 l=174.81
+xupres20 UPRES19 PUS VSS sky130_fd_pr__res_high_po w=0.35 l=174.81
+xupdiode PU PU PUS VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xupsource UN PU VIN VIN sky130_fd_pr__pfet_01v8_lvt w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58
+* The up current passes a G-gated copy of 800 times the drive replica, 40 pass-length units,
+* so it fades as the pass turns off and G stops near its light-load level instead of winding
+* up to VIN while VOUT still falls at the load current.
+xupcopy1 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy2 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy3 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy4 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy5 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy6 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy7 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy8 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy9 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy10 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy11 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy12 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy13 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy14 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy15 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy16 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy17 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy18 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy19 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy20 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy21 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy22 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy23 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy24 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy25 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy26 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy27 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy28 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy29 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy30 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy31 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy32 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy33 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy34 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy35 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy36 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy37 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy38 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy39 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xupcopy40 G G UN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+* holds G near VIN until the bias runs, so VIN ramps with the pass array off
+xupstart PU SU VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * WIRE LOADS
 cwdrv DRV VSS 10f

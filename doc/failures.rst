@@ -146,12 +146,12 @@ Well path not engaging under mismatch
    With the well threshold at 1.2 times the driver cap, 3 of 30 mismatch samples never moved
    the well and VOUT fell to 0.82 V. The threshold is now 0.6 times the cap.
 
-Booster cancel current
+Booster cancel current (superseded: the booster is gone)
    A fixed booster current cancelled by a fixed current from VIN left -4 nA at G, which the
    pass array multiplied by 750 and VOUT left the window at no load. The standing current now
    comes from a copy of the driver and the replica supplies it.
 
-Leaky release pull-up
+Leaky release pull-up (superseded: the release pull-up is gone)
    An lvt release pull-up leaked 14 nA at ff, 70 C, and the extra driver current cut the phase
    margin at fast, 1 uA to 19 degrees. The pull-up is a regular pfet_01v8.
 
@@ -164,17 +164,17 @@ Start-up that never fired
    leakage. An always-on stack of long pull-ups replaced it. At ff, 1.5 V a two-device stack
    drew 0.29 uA and nearly overpowered its sink, so the stack has four devices (0.14 uA).
 
-Release relaxation cycle
+Release relaxation cycle (superseded: the release path is gone)
    A release that pulled G fully to VIN left the driver a long slew back and made a
    relaxation cycle at no load (VOUT 0.86 to 0.99 V, 180 us period). A pull-up proportional to
    the replica current alone faded too early and left VOUT near 1.07 V for 500 us. The release
    is now proportional to the pass current and gated by its own comparator.
 
-Release trip on DRV
+Release trip on DRV (superseded: the release path is gone)
    A release trip taken from the DRV level fired on a few mV of overshoot and made limit
    cycles. A separate comparator on REF and FB now trips it.
 
-Well pumped by short DRV excursions
+Well pumped by short DRV excursions (superseded: the G-gated pull-down is gone)
    At light load short DRV excursions pumped NW down faster than the pull-up restored it. The
    pull-down now passes through a PMOS gated by G, so it acts only while G is near its floor.
 
@@ -182,11 +182,11 @@ Miller resistor
    Rz of 58 kOhm and more gave 5 to 18 degrees at typical, 200 uA, and 15 kOhm gave 4 degrees
    at 1 uA. Rz is 29 kOhm.
 
-Slow re-entry after a release
+Slow re-entry after a release (superseded: the release path is gone)
    Re-entry into the window after a 200 to 1 uA release took 66 us. The tripped comparator
    now also discharges VOUT by about 4 uA (31.6 us at typical).
 
-Release hung at the trip level
+Release hung at the trip level (superseded: the release path is gone)
    At fast the release settled at the trip level, 0.965 V. The comparator ratio moved from 0.7
    to 0.8, which puts the trip near 0.942 V.
 
@@ -223,7 +223,7 @@ Clamp past the replica reference when hot
    pending list with its figure. A clamp whose reference diode current does not pass through
    NA is the next step.
 
-Release hung below the trip under mismatch
+Release hung below the trip under mismatch (superseded: the release path is gone)
    At ff, 70 C, 6 of 30 mismatch samples left VOUT above the window 200 us after a 200 to 1 uA
    release. While the comparator is tripped, the pull-up on G only balances the current that
    VOUT's fall drags through Cc, so the pass keeps about 1.4 uA, more than the light load. When
@@ -258,7 +258,7 @@ Loop margin at ss with low passives
    Rz is now about 40 kOhm with Cc unchanged, which gives 46.0 and 45.2 deg there. The price is
    gain margin at ff and 200 uA, 9.8 dB at ff, 0 C, 1.5 V against 13.3 dB before.
 
-Release cycle under mismatch at typ and slow
+Release cycle under mismatch at typ and slow (superseded: the release path and the G-gated pull-down are gone)
    Under mismatch the loop's catch at light load overshoots by 20 to 35 mV, and a sample whose
    trip sits within that distance of its light-load VOUT trips again, in a 40 us cycle between
    0.90 and 0.945 V. The step bench's release point failed its settle check in 4 of 30 samples
@@ -283,6 +283,62 @@ Release cycle under mismatch at typ and slow
    generator of the drawn core. With Rz at 40 kOhm (see Loop margin at ss with low passives)
    the count is 3 of 30 at typ and 6 of 30 at slow. A well pull-up that grows as G rises is the
    next step. No row runs these samples yet, and the pending list carries the case.
+
+Gate paths: up catch on a fixed floor
+   The first up path clamped DRV at about 55 mV with an NMOS on a fixed bias and mirrored the
+   current it supplied onto G. At ff, 70 C and 1 uA DRV rests at 0.15 V, so a clamp that stays
+   off there supplies only 20 to 40 nA once DRV reaches VSS, and after the 200 to 1 uA release
+   VOUT still sat near 0.98 V at 300 us. The catch now copies the mirror output (its gate on X),
+   and its current passes a diode with 3.5 Mohm in its source, so tens of nA become microamps.
+
+Gate paths: up path without expansion
+   A linear up mirror of 16 gave 208 and 222 mV of release overshoot at typ and fast and 65 to
+   72 us of re-entry, and a linear mirror of 2 gave 244 and 270 mV. With the source resistor
+   the up current grows as Ic exp(Ic R / nUt), and the overshoot is 114 and 119 mV.
+
+Gate paths: down path ringing at heavy load
+   An uncapped down path of 8 to 24 times the pair imbalance rang at about 2.3 MHz once G
+   reached its heavy-load level in the wake-up, through Rz and the pass array's
+   transconductance, and the ringing set the dip (217 mV at typ, 422 mV with a mirror of 24).
+   A pole on PD slow enough to stop it (1 pF) delayed the path past the load edge (286 mV). The
+   sink is now capped at about 4.8 uA by 80 IBN units, so at heavy load it slews G at a fixed
+   current.
+
+Gate paths: wake-up late at fast
+   With the 0.5 uA base tail DRV needed about 0.7 us of the 1 us edge to reach the top of its
+   range at ff, 70 C, and the wake-up dipped 203 to 240 mV there whatever the down path's
+   strength. The base tail is now 1 uA, and the dip is 173 mV at fast.
+
+Gate paths: phase margin lost to the catches
+   The down catch in a well of its own on DRV and a 50 um2 up catch on DRV cut the margin at
+   ss, 1 uA from 49.6 to 44.8 deg. The down catch's body is now TAIL, with the pair, and the up
+   catch is 8/2 (48.5 deg).
+
+Gate paths: up path in the loop at rest
+   An up mirror of 6 (diode 4/1, output 24/1) met the release rows in 30 samples at typ, but at
+   ff, 70 C and 1 uA the path took part in the loop at rest and the margin fell to 35.6 deg.
+   The mirror is 3 (50.5 deg at that point).
+
+Gate paths: rebound after the release catch
+   After the 200 to 1 uA release G stops 110 to 140 mV above its light-load level. When VOUT
+   comes back to its level the driver pulls G down at its cap, VOUT dips about 25 mV and then
+   rebounds about 30 mV above its own level while the up path, near its edge, supplies tens of
+   nA. A sample whose light-load VOUT sits 10 mV high leaves the window again. Three attempts
+   with 30 samples at typ (scratch runs on the schematic with a first cut of the reworked
+   core, not kept):
+
+   1. Up mirror 2, catch equal to the mirror output, copy ratio 800: 1 of 30 re-entered at
+      92.7 us. Copy ratio 400: nominal re-entry rose to 43 us and one sample stopped on a false
+      operating point.
+   2. A 7 Mohm source resistor, or an output mirror of 4: 2 and 1 of 30 (84.7 and 85.2 us).
+   3. A catch of twice the mirror output with an output mirror of 3 and a 1 uA base tail: 30 of
+      30 within 33.3 us at typ, but 1 of 30 at fast re-entered at 69.8 us, where the light-load
+      VOUT sits highest.
+
+Booster
+   With the gate paths in place the transient booster moved no figure by more than 1 mV
+   (220.0 against 217.2 mV of wake-up dip at typ), and its standing current at light load is a
+   quarter of a nanoamp. It is removed, with its two MIM plates and its sink.
 
 Layout
 ------

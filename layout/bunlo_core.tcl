@@ -97,121 +97,189 @@ proc ptapring {x1 y1 x2 y2} {
     rect psubdiffcont [expr {$x2 - $t}] [expr {$y1 + $e}] $x2 [expr {$y2 - $e}]
 }
 
+# Names from prefix$first to prefix$last, counting up or down
+proc units {prefix first last} {
+    set step [expr {$last >= $first ? 1 : -1}]
+    set names {}
+    for {set i $first} {$i != $last + $step} {incr i $step} { lappend names $prefix$i }
+    return $names
+}
+
+# Joins the lower gate pads of a row of devices, given left to right
+proc gatebar {names} {
+    set first [lindex $names 0]
+    set y [gy $first -1]
+    rect m1 [expr {[at $first cx] - 0.145}] [expr {$y - 0.115}] \
+        [expr {[at [lindex $names end] cx] + 0.145}] [expr {$y + 0.115}]
+}
+
+# Ties the contact at x to the device's lower gate pad
+proc diode {name x} {
+    set y [gy $name -1]
+    set cx [at $name cx]
+    rect m1 [expr {min($x, $cx) - 0.115}] [expr {$y - 0.115}] [expr {max($x, $cx) + 0.115}] [expr {$y + 0.115}]
+    rect m1 [expr {$x - 0.115}] [expr {$y - 0.115}] [expr {$x + 0.115}] \
+        [expr {[at $name cy] - [at $name w] / 2.0 + 0.1}]
+}
+
+# Series units of a row, given left to right: each right contact joins the next
+# unit's left contact across the shared ring, and the lower gate pads share a bar.
+proc chain {names} {
+    foreach a [lrange $names 0 end-1] b [lrange $names 1 end] {
+        hwire m1 [expr {[dx $a] - 0.115}] [expr {[sx $b] + 0.115}] [at $a cy] 0.3
+    }
+    gatebar $names
+    foreach name $names { padup $name 1 }
+}
+
 # CHANNEL TRACKS
 # One metal3 track a net, 0.8 um apart, between the NMOS row and the VIN well.
-set order {SW DRV IBN VSS WE VBU WP VB NA ND ISNS G NW VIN}
+set order {FC SW DRV IBN VSS STEER WE NA WP FLOOR G NW ISNS VIN}
 set k 0
 foreach net $order {
     set tracky($net) [expr {7.0 + 0.8 * $k}]
     incr k
 }
 
-# WELL THRESHOLD RESISTOR
-# Eight 0.35/167.4 units sharing their rings, chained bottom and top in turn so
-# that both ends (SW and VSS) come out at the bottom.
+# RESISTOR BANK
+# The well pull-up (twelve 0.35/167.4 units), the well threshold (eight) and the
+# floor detector's degeneration (two of 0.35/202.89) share their rings in one row.
+# Each chain turns at the top and the bottom in turn, so both its ends come out at
+# the bottom. The long units have no contacts on their left side, where their ring
+# would overlap the shorter ring's contacts.
 set rpitch 1.48
-for {set i 1} {$i <= 8} {incr i} {
-    set x [expr {($i - 1) * $rpitch}]
-    box [um $x] [um 1.0] [um $x] [um 1.0]
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xwellres$i w 0.35 l 167.4 nx 1
-    set rx($i) [expr {$x + 0.74}]
-}
 set rbottom 2.6
-set rtop 172.1
-foreach {a b y} [list 2 3 $rbottom 4 5 $rbottom 6 7 $rbottom 1 2 $rtop 3 4 $rtop 5 6 $rtop 7 8 $rtop] {
-    hwire m1 [expr {$rx($a) - 0.125}] [expr {$rx($b) + 0.125}] $y 0.5
+set i 0
+foreach {prefix count l options} {xpullup 12 167.4 {} xwellres 8 167.4 {} xfloorres 2 202.89 {glc 0}} {
+    for {set k 1} {$k <= $count} {incr k} {
+        set x [expr {$i * $rpitch}]
+        box [um $x] [um 1.0] [um $x] [um 1.0]
+        magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $prefix$k w 0.35 l $l nx 1 {*}$options
+        set rx($prefix$k) [expr {$x + 0.74}]
+        incr i
+    }
+    set rtop [expr {$l + 4.7}]
+    for {set k 1} {$k < $count} {incr k} {
+        set y [expr {$k % 2 ? $rtop : $rbottom}]
+        hwire m1 [expr {$rx($prefix$k) - 0.125}] [expr {$rx($prefix[expr {$k + 1}]) + 0.125}] $y 0.5
+    }
 }
-stub $rx(1) $rbottom SW
-stub $rx(8) $rbottom VSS
+foreach {name net} {xpullup1 NW xpullup12 VIN xwellres1 SW xwellres8 VSS xfloorres1 FC xfloorres2 VSS} {
+    stub $rx($name) $rbottom $net
+}
 
 # NMOS ROW
 # Every contact is taken up to its track. Sources on VSS are tied to their own
-# ring, which ties the substrate to VSS.
+# ring, which ties the substrate to VSS. The steering units share their rings.
 set y0 1.0
-set x 17.0
-set gap 0.6
-foreach {name w l} {xwellcopy 0.5 1 xpullref 0.42 4 xwellref 0.9 4 xwellexcess 1 2
-                     xwelldown 2 2 xclampsink 0.42 8 xclampref 3 4 xclamp 30 4} {
+set x 37.7
+foreach {name w l gap} {xwellcopy 0.5 1 0.6 xfloorcap 5 4 0.6 xfloordetect 1 4 0.6
+                         xwellref 1.05 4 0.6 xwellexcess 1 2 0.6 xwelldown 2 2 0.6
+                         xsteerclamp1 10 1 0 xsteerwell 10 1 0 xsteerclamp2 10 1 0.6
+                         xclampsink 0.42 8 0} {
     device $name sky130_fd_pr__nfet_01v8_lvt $x $y0 w $w l $l
     set x [expr {$x + 2 * [at $name halfw] + $gap}]
 }
-foreach {name s g d} {xwellcopy SW DRV WP xpullref VSS IBN VBU xwellref VSS IBN WE
-                      xwellexcess VSS WE WE xwelldown VSS WE ND xclampsink VSS IBN NA
-                      xclampref NA VB VB} {
+foreach {name s g d} {xwellcopy SW DRV WP xfloorcap FC IBN FLOOR xfloordetect G IBN -
+                      xwellref VSS IBN WE xwellexcess VSS WE WE xwelldown VSS WE STEER
+                      xsteerclamp1 VIN NA STEER xsteerwell STEER NW NW xsteerclamp2 STEER NA VIN
+                      xclampsink VSS IBN NA} {
     stub [sx $name] [at $name cy] $s
     stub [at $name cx] [gy $name 1] $g
-    stub [dx $name] [at $name cy] $d
+    if {$d ne "-"} { stub [dx $name] [at $name cy] $d }
     if {$s eq "VSS"} { tiering $name }
 }
 
-# The clamp follower stands 31 um tall beside the row and is reached from its
-# lower end, over its own body.
-set ybottom [expr {[at xclamp cy] - 15.0 + 0.3}]
-stub [sx xclamp] $ybottom NW
-stub [at xclamp cx] [gy xclamp -1] VB
-stub [dx xclamp] $ybottom VIN
-
 # VIN WELL
-# Drive replica: 20 units of 4.5/0.18 in series from G to VIN, each drain tied
-# to the next source across the shared ring. The gates share the lower bar.
+# Drive replica: 20 units of 4.5/0.18 in series from G to VIN. The floor
+# detector's replica copy, 40 more units, fills the two rows above it and turns
+# at the right end. The gate bars of the three rows are all G.
+set xa 37.7
 set ya 18.4
+set rowh 6.16
 for {set i 1} {$i <= 20} {incr i} {
-    device xreplica$i sky130_fd_pr__pfet_01v8 [expr {17.0 + 1.61 * ($i - 1)}] $ya w 4.5 l 0.18
+    set x [expr {$xa + 1.61 * ($i - 1)}]
+    device xreplica$i sky130_fd_pr__pfet_01v8 $x $ya w 4.5 l 0.18
+    device xfloorsense$i sky130_fd_pr__pfet_01v8 $x [expr {$ya + $rowh}] w 4.5 l 0.18
+    device xfloorsense[expr {41 - $i}] sky130_fd_pr__pfet_01v8 $x [expr {$ya + 2 * $rowh}] w 4.5 l 0.18
 }
-proc chain {prefix count} {
-    set cy [at ${prefix}1 cy]
-    for {set i 1} {$i < $count} {incr i} {
-        set j [expr {$i + 1}]
-        hwire m1 [expr {[dx $prefix$i] - 0.115}] [expr {[sx $prefix$j] + 0.115}] $cy 0.3
-    }
-    set bar [gy ${prefix}1 -1]
-    rect m1 [expr {[at ${prefix}1 cx] - 0.145}] [expr {$bar - 0.115}] \
-        [expr {[at $prefix$count cx] + 0.145}] [expr {$bar + 0.115}]
-    tieringright $prefix$count
-    for {set i 1} {$i <= $count} {incr i} { padup $prefix$i 1 }
+chain [units xreplica 1 20]
+chain [units xfloorsense 1 20]
+chain [units xfloorsense 40 21]
+diode xreplica1 [sx xreplica1]
+tieringright xreplica20
+tiering xfloorsense40
+stub [dx xreplica20] [expr {[at xreplica20 cy] - 2.25 + 0.3}] VIN
+via1 [dx xfloorsense20] [at xfloorsense20 cy]
+via1 [dx xfloorsense21] [at xfloorsense21 cy]
+vwire m2 [dx xfloorsense20] [at xfloorsense20 cy] [at xfloorsense21 cy] 0.2
+
+# G riser over the ring between columns 6 and 7, in line with the detector's source
+set column [sx xfloordetect]
+via1 $column [gy xfloorsense1 -1]
+via1 $column [gy xfloorsense40 -1]
+vwire m2 $column [gy xreplica1 -1] [gy xfloorsense40 -1] 0.2
+stub $column [gy xreplica1 -1] G
+
+# Floor detector diode and its four assist units, on top of the copy. FLOOR
+# comes down the left column and takes the copy's first unit on the way.
+set ydetector [expr {$ya + 3 * $rowh}]
+set x $xa
+foreach name {xfloorassist1 xfloorassist2 xfloorassist3 xfloorassist4 xfloordiode} {
+    device $name sky130_fd_pr__pfet_01v8 $x $ydetector w 1 l 4 gbc 0
+    tieringright $name
+    set x [expr {$x + 2 * [at $name halfw]}]
 }
-chain xreplica 20
-set bar [gy xreplica1 -1]
-set w1 [at xreplica1 w]
-rect m1 [expr {[sx xreplica1] - 0.115}] [expr {$bar - 0.115}] [expr {[sx xreplica1] + 0.115}] \
-    [expr {[at xreplica1 cy] - $w1 / 2.0 + 0.1}]
-stub [at xreplica1 cx] $bar G
-stub [dx xreplica20] [expr {[at xreplica20 cy] - $w1 / 2.0 + 0.3}] VIN
+gatebar {xfloorassist1 xfloorassist2 xfloorassist3 xfloorassist4 xfloordiode}
+diode xfloordiode [sx xfloordiode]
+set yfloor [at xfloorassist1 cy]
+foreach name {xfloorassist2 xfloorassist3 xfloorassist4} { via1 [sx $name] $yfloor }
+hwire m2 [sx xfloorassist1] [sx xfloorassist4] $yfloor 0.2
+via1 [sx xfloorsense1] [at xfloorsense1 cy]
+stub [sx xfloorassist1] $yfloor FLOOR
+
+# FD runs straight up from the detector's drain to the diode's gate bar
+set column [dx xfloordetect]
+via1 $column [at xfloordetect cy]
+via1 $column [gy xfloordiode -1]
+vwire m2 $column [at xfloordetect cy] [gy xfloordiode -1] 0.2
 
 # Sense copy: 4 units of 3.5/0.18 in series from ISNS to VIN
-set yb 25.16
+set x [expr {$xa + 20 * 1.61 + 0.45}]
 for {set i 1} {$i <= 4} {incr i} {
-    device xsense$i sky130_fd_pr__pfet_01v8 [expr {18.4 + 1.61 * ($i - 1)}] $yb w 3.5 l 0.18
+    device xsense$i sky130_fd_pr__pfet_01v8 [expr {$x + 1.61 * ($i - 1)}] $ya w 3.5 l 0.18
 }
-chain xsense 4
+chain [units xsense 1 4]
+tieringright xsense4
 stub [sx xsense1] [at xsense1 cy] ISNS
 stub [at xsense3 cx] [gy xsense3 -1] G
 stub [dx xsense4] [expr {[at xsense4 cy] - 1.75 + 0.3}] VIN
 
-# Well pull-up, clamp feed and well pull-down mirror, reached from below
-set x [expr {18.4 + 4 * 1.61 + 0.45}]
-foreach {name type w l s g d} {
-    xpulldiode sky130_fd_pr__pfet_01v8 4 4 VIN VBU VBU
-    xpullup sky130_fd_pr__pfet_01v8 4 4 VIN VBU NW
-    xclampfeed sky130_fd_pr__pfet_01v8 1 4 VIN VBU VB
-    xwelldiode sky130_fd_pr__pfet_01v8_lvt 2 1 VIN WP WP
-    xwellmirror sky130_fd_pr__pfet_01v8_lvt 2 1 VIN WP WE} {
-    device $name $type $x $yb w $w l $l
-    set x [expr {$x + 2 * [at $name halfw] + 0.45}]
-    set y [expr {[at $name cy] - $w / 2.0 + 0.3}]
-    stub [sx $name] $y $s
-    stub [at $name cx] [gy $name -1] $g
-    stub [dx $name] $y $d
-}
-rect nwell 16.73 18.13 49.47 31.09
+# Well pull-down mirror and floor switch, sharing their rings, reached from
+# below. The switch's drain joins the diode's across the ring.
+set x [expr {$x + 4 * 1.61 + 0.45}]
+device xwellmirror sky130_fd_pr__pfet_01v8_lvt $x $ya w 5 l 2
+device xwelldiode sky130_fd_pr__pfet_01v8_lvt [expr {$x + 3.43}] $ya w 5 l 2
+device xfloorswitch sky130_fd_pr__pfet_01v8 [expr {$x + 6.86}] $ya w 1 l 0.5 glc 0
+tieringright xwellmirror
+tiering xwelldiode
+tieringright xfloorswitch
+gatebar {xwellmirror xwelldiode}
+diode xwelldiode [dx xwelldiode]
+hwire m1 [expr {[dx xwelldiode] - 0.115}] [expr {[sx xfloorswitch] + 0.115}] [at xfloorswitch cy] 0.3
+set y [expr {[at xwellmirror cy] - 2.5 + 0.3}]
+stub [sx xwellmirror] $y WE
+stub [at xwellmirror cx] [gy xwellmirror -1] WP
+stub [sx xwelldiode] $y VIN
+stub [at xfloorswitch cx] [gy xfloorswitch -1] FLOOR
+rect nwell 37.43 18.13 86.3 39.81
 
 # LEFT TRUNKS
 # Metal2 risers from the channel up to the pass array's level
-set trunkx(ND) 12.9
-set trunkx(NA) 13.7
-set trunkx(NW) 14.5
-set trunkx(G) 15.3
-set trunkx(VIN) 16.1
+set trunkx(NA) 34.4
+set trunkx(NW) 35.2
+set trunkx(G) 36.0
+set trunkx(VIN) 36.8
 proc trunk {net ytop {top 1}} {
     global trunkx tracky
     vwire m2 $trunkx($net) $tracky($net) $ytop 0.3
@@ -222,14 +290,15 @@ proc trunk {net ytop {top 1}} {
 # PASS ARRAY
 # Two rows of nine 12/0.18 units in one NW well, sharing rings: seven pass units
 # with a dummy at each end of a row. Both rows share one gate bar in the middle.
-set ax 23.9
-set ay 32.8
+set ax 41.6
+set ay 41.6
 for {set r 0} {$r < 2} {incr r} {
     for {set c 0} {$c < 9} {incr c} {
         set name pass_${r}_$c
         device $name sky130_fd_pr__pfet_01v8 [expr {$ax + 1.61 * $c}] [expr {$ay + 13.66 * $r}] w 12 l 0.18
     }
 }
+rect nwell [expr {$ax - 0.3}] [expr {$ay - 0.3}] [expr {$ax + 14.8}] [expr {$ay + 27.62}]
 for {set c 1} {$c <= 7} {incr c} {
     padup pass_0_$c -1
     padup pass_1_$c 1
@@ -247,7 +316,7 @@ foreach name {pass_0_0 pass_0_8 pass_1_0 pass_1_8} {
 }
 
 # VIN on the upper strap of each row, VOUT on the lower
-set voutx 40.45
+set voutx [expr {$ax + 16.55}]
 for {set r 0} {$r < 2} {incr r} {
     set cy [at pass_${r}_0 cy]
     set yin [expr {$cy + 3.0}]
@@ -280,31 +349,10 @@ via2 $nwx $nwy
 hwire m3 $trunkx(NW) $nwx $nwy 0.4
 trunk NW $nwy
 
-# G-gated well pull-down: in the NW well, source and body on NW, gate on the
-# metal3 G line that passes under its lower gate pad
-set wgx 20.9
-set wgy [expr {$ymid + 1.32 - 1.83}]
-device xwellgate sky130_fd_pr__pfet_01v8_lvt $wgx $wgy w 2 l 1
-tiering xwellgate
-set gpx [at xwellgate cx]
-via1 $gpx $ymid
-hwire m2 [expr {$gpx - 0.5}] $gpx $ymid 0.38
-via2 [expr {$gpx - 0.5}] $ymid
-set ndy [expr {[at xwellgate cy] + 0.6}]
-via1 [dx xwellgate] [at xwellgate cy]
-vwire m2 [dx xwellgate] [at xwellgate cy] $ndy 0.38
-via2 [dx xwellgate] $ndy
-hwire m3 $trunkx(ND) [dx xwellgate] $ndy 0.4
-trunk ND $ndy
-
-# its ring joins the array's in local interconnect, so its source reaches NW in metal
-rect li [expr {$wgx + 2.43 - 0.1}] [expr {[at xwellgate cy] - 0.18}] [expr {$ax + 0.1}] [expr {[at xwellgate cy] + 0.18}]
-rect nwell 20.6 32.5 38.7 60.42
-
 # CLAMP JUNCTION REPLICA
 # One pass unit in its own well (NA), source and gate on the lower row's VIN
 # strap and drain on its VOUT strap, so it copies both junctions of a unit
-device xjunction sky130_fd_pr__pfet_01v8 17.3 $ay w 12 l 0.18
+device xjunction sky130_fd_pr__pfet_01v8 38.0 $ay w 12 l 0.18
 set jx [at xjunction cx]
 set jy [at xjunction cy]
 set jpad [gy xjunction 1]
@@ -316,30 +364,31 @@ via1 [dx xjunction] [expr {$jy - 3.0}]
 hwire m2 [expr {[dx xjunction] - 0.16}] [expr {[dx pass_0_1] + 0.16}] [expr {$jy - 3.0}] 1.0
 set nay [expr {$jy + 1.5}]
 set ringx [expr {$jx - 0.805}]
+set nax [expr {$ringx - 0.54}]
 mcon $ringx $nay
-hwire m1 16.6 [expr {$ringx + 0.145}] $nay 0.32
-via1 16.76 $nay
-vwire m2 16.76 $nay [expr {$nay + 0.5}] 0.38
-via2 16.76 [expr {$nay + 0.5}]
-hwire m3 $trunkx(NA) 16.76 [expr {$nay + 0.5}] 0.4
+hwire m1 [expr {$ringx - 0.7}] [expr {$ringx + 0.145}] $nay 0.32
+via1 $nax $nay
+vwire m2 $nax $nay [expr {$nay + 0.5}] 0.38
+via2 $nax [expr {$nay + 0.5}]
+hwire m3 $trunkx(NA) $nax [expr {$nay + 0.5}] 0.4
 trunk NA [expr {$nay + 0.5}]
 trunk VIN [expr {$yvin1 + 0.5}] 0
 
 # substrate guard ring around the NW well
-ptapring 19.775 31.72 39.47 61.19
+ptapring [expr {$ax - 1.1}] [expr {$ay - 1.08}] [expr {$ax + 15.57}] [expr {$ay + 28.39}]
 
 # WELL CAPACITOR
 # Four 30 by 30 um plates in a column right of the array. Their bottom plates
 # (VIN) share one metal3 sheet and their top plates (NW) one metal4 bar, which
-# drops over the clamp follower to the NW track.
-set mx 41.5
-set my 34.0
+# drops over the VIN well to the NW track.
+set mx [expr {$ax + 17.6}]
+set my [expr {$ay + 1.2}]
 for {set i 1} {$i <= 4} {incr i} {
     box [um $mx] [um [expr {$my + 32.0 * ($i - 1)}]] [um $mx] [um [expr {$my + 32.0 * ($i - 1)}]]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcwell$i w 30 l 30
 }
 set capx [expr {$mx + 15.93}]
-set capvin 66.5
+set capvin [expr {$mx + 25.0}]
 rect m3 $mx $my [expr {$mx + 31.86}] [expr {$my + 32.0 * 3 + 30.4}]
 rect m4 [expr {$capx - 3.0}] [expr {$tracky(NW) - 0.3}] [expr {$capx + 3.0}] [expr {$my + 32.0 * 3 + 15.0}]
 via3 $capx $tracky(NW)
@@ -348,30 +397,30 @@ vwire m3 $capvin [expr {$tracky(VIN) - 0.2}] [expr {$my + 0.5}] 0.6
 # TRACKS
 # Each spans its stubs, trunks and port label.
 foreach {net x1 x2} [list \
-    SW $rx(1) [sx xwellcopy] \
-    DRV [at xwellcopy cx] 20.0 \
-    IBN [at xpullref cx] [at xclampsink cx] \
-    VSS $rx(8) [sx xclampsink] \
-    WE [dx xwellref] [dx xwellmirror] \
-    VBU [dx xpullref] [at xclampfeed cx] \
+    FC $rx(xfloorres1) [sx xfloorcap] \
+    SW $rx(xwellres1) [sx xwellcopy] \
+    DRV [at xwellcopy cx] 40.0 \
+    IBN [at xfloorcap cx] [at xclampsink cx] \
+    VSS $rx(xwellres8) [sx xclampsink] \
+    STEER [dx xwelldown] [sx xsteerclamp2] \
+    WE [dx xwellref] [sx xwellmirror] \
+    NA $trunkx(NA) [dx xclampsink] \
     WP [dx xwellcopy] [at xwellmirror cx] \
-    VB [dx xclampfeed] [at xclamp cx] \
-    NA $trunkx(NA) [sx xclampref] \
-    ND $trunkx(ND) [dx xwelldown] \
-    ISNS [sx xsense1] 21.0 \
+    FLOOR [sx xfloorassist1] [at xfloorswitch cx] \
     G $trunkx(G) [at xsense3 cx] \
-    NW $trunkx(NW) $capx \
-    VIN $trunkx(VIN) $capvin] {
+    NW $rx(xpullup1) $capx \
+    ISNS [sx xsense1] 72.0 \
+    VIN $rx(xpullup12) $capvin] {
     hwire m3 [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] $tracky($net) 0.4
 }
 
 # PORTS AND WELL LABELS
-foreach {net x1 x2} {DRV 19.0 20.0 IBN 23.5 24.5 VSS 12.0 13.0 ISNS 20.0 21.0 G 20.0 21.0 VIN 50.0 51.0} {
+foreach {net x1 x2} {DRV 39.0 40.0 IBN 44.0 45.0 VSS 30.0 31.0 ISNS 71.0 72.0 G 40.0 41.0 VIN 80.0 81.0} {
     pin $net m3 $x1 [expr {$tracky($net) - 0.2}] $x2 [expr {$tracky($net) + 0.2}]
 }
-box [um 40.0] [um [expr {$tracky(NW) - 0.2}]] [um 41.0] [um [expr {$tracky(NW) + 0.2}]]
+box [um 60.0] [um [expr {$tracky(NW) - 0.2}]] [um 61.0] [um [expr {$tracky(NW) + 0.2}]]
 label NW c m3
-box [um 40.0] [um [expr {$tracky(NA) - 0.2}]] [um 41.0] [um [expr {$tracky(NA) + 0.2}]]
+box [um 60.0] [um [expr {$tracky(NA) - 0.2}]] [um 61.0] [um [expr {$tracky(NA) + 0.2}]]
 label NA c m3
 
 # OUTPUT

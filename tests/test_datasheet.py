@@ -184,7 +184,7 @@ def test_plots_are_written_and_small(document):
     code, project, text = document
     assert code == 0
     names = [line.split()[-1] for line in text.splitlines() if line.startswith(".. figure:: datasheet_")]
-    assert len(names) == 7
+    assert len(names) == 8
     for name in names:
         image = (project / "doc" / name).read_bytes()
         assert image.startswith(b"\x89PNG") and len(image) < 100_000

@@ -567,6 +567,36 @@ def test_loop_sweep_too_coarse_fails(tmp_path, capsys):
     assert code == 1 and np.isnan(figures["pm_deg"]) and "too coarse a sweep" in err
 
 
+def test_loop_phase_jump_far_below_unity_is_ignored(tmp_path, capsys):
+    # poles at 1 kHz and 3 MHz with a gain of 1000, and a phase jump of 150 degrees at 300 MHz,
+    # where |T| is under -80 dB
+    freq = np.geomspace(10, 1e9, 81)
+    gain = 1000 / (1 + 1j * freq / 1e3) / (1 + 1j * freq / 3e6)
+    gain[freq > 2.5e8] *= np.exp(1j * np.deg2rad(150))
+    ugf = brentq(lambda f: abs(1000 / (1 + 1j * f / 1e3) / (1 + 1j * f / 3e6)) - 1, 1e5, 1e7)
+    expected = 180 - np.degrees(np.arctan(ugf / 1e3) + np.arctan(ugf / 3e6))
+    zero = np.zeros(freq.size, dtype=complex)
+    write_wave(tmp_path / "loop_0_v.dat", "frequency", freq, {"v(x)": gain / (1 + gain), "i(vprobe)": zero})
+    write_wave(tmp_path / "loop_0_i.dat", "frequency", freq, {"v(x)": zero, "i(vprobe)": zero})
+    write_log(tmp_path, [point_line("loop", 0)])
+    code, figures, err = figures_of("loop", tmp_path, capsys)
+    assert code == 0, err
+    assert figures["pm_deg"] == pytest.approx(expected, abs=0.5)
+
+
+def test_loop_phase_jump_near_unity_still_fails(tmp_path, capsys):
+    # the same jump at 10 MHz, where |T| is still about -32 dB, fails as too coarse a sweep
+    freq = np.geomspace(10, 1e9, 81)
+    gain = 1000 / (1 + 1j * freq / 1e3) / (1 + 1j * freq / 3e6)
+    gain[freq > 1e7] *= np.exp(1j * np.deg2rad(150))
+    zero = np.zeros(freq.size, dtype=complex)
+    write_wave(tmp_path / "loop_0_v.dat", "frequency", freq, {"v(x)": gain / (1 + gain), "i(vprobe)": zero})
+    write_wave(tmp_path / "loop_0_i.dat", "frequency", freq, {"v(x)": zero, "i(vprobe)": zero})
+    write_log(tmp_path, [point_line("loop", 0)])
+    code, figures, err = figures_of("loop", tmp_path, capsys)
+    assert code == 1 and "too coarse a sweep" in err
+
+
 def test_loop_series_source_turned_round_fails(tmp_path, capsys):
     folder = run_deck("loop_rc.sp", tmp_path, {"vprobe x fb dc 0 ac 1": "vprobe fb x dc 0 ac 1"})
     code, figures, err = figures_of("loop", folder, capsys)
@@ -696,3 +726,70 @@ def test_well_missing_vector_or_point_fails(tmp_path, capsys):
     (folder / "well_10.dat").unlink()
     code, _, err = figures_of("well", folder, capsys)
     assert code == 1 and "well_10.dat: missing" in err
+
+
+# LOOP WITH A GATE PATH HELD ON
+
+def write_forced_point(folder, k, pole_hz, listing):
+    """A loop of gain 1000 with poles at 1 kHz and pole_hz, as the Tian probe runs give it."""
+    freq = np.geomspace(10, 1e8, 141)
+    gain = 1000 / (1 + 1j * freq / 1e3) / (1 + 1j * freq / pole_hz)
+    zero = np.zeros(freq.size, dtype=complex)
+    write_wave(folder / f"loopforce_{k}_v.dat", "frequency", freq, {"v(x)": gain / (1 + gain), "i(vprobe)": zero})
+    write_wave(folder / f"loopforce_{k}_i.dat", "frequency", freq, {"v(x)": zero, "i(vprobe)": zero})
+    write_op(folder / f"loopforce_{k}.op", {**GOOD_OP, **listing})
+
+
+def forced_margin_expected(pole_hz):
+    gain = lambda f: 1000 / (1 + 1j * f / 1e3) / (1 + 1j * f / pole_hz)
+    ugf = brentq(lambda f: abs(gain(f)) - 1, 1e4, 1e8)
+    return 180 - np.degrees(np.arctan(ugf / 1e3) + np.arctan(ugf / pole_hz))
+
+
+DOWN_ON = {"xota.pd": 0.45, "xota.pu": 1.2}
+UP_ON = {"xota.pd": 0.0, "xota.pu": 0.7}
+
+
+@pytest.mark.parametrize("down_pole, up_pole", [(3e5, 3e6), (3e6, 3e5)])
+def test_loopforce_takes_the_lower_margin_in_either_order(tmp_path, capsys, down_pole, up_pole):
+    write_forced_point(tmp_path, 0, down_pole, DOWN_ON)
+    write_forced_point(tmp_path, 1, up_pole, UP_ON)
+    write_log(tmp_path, [point_line("loopforce", 0), point_line("loopforce", 1)])
+    code, figures, err = figures_of("loopforce", tmp_path, capsys)
+    assert code == 0, err
+    # a 300 kHz second pole leaves about 31 degrees, a 3 MHz one about 72
+    assert figures["pm_down_deg"] == pytest.approx(forced_margin_expected(down_pole), abs=0.3)
+    assert figures["pm_up_deg"] == pytest.approx(forced_margin_expected(up_pole), abs=0.3)
+    assert figures["pm_deg"] == pytest.approx(forced_margin_expected(3e5), abs=0.3)
+    assert 29 < figures["pm_deg"] < 32
+
+
+@pytest.mark.parametrize("k, listing, path", [(0, {"xota.pd": 0.05, "xota.pu": 1.2}, "down"),
+                                               (1, {"xota.pd": 0.0, "xota.pu": 1.15}, "up")])
+def test_loopforce_path_not_conducting_fails(tmp_path, capsys, k, listing, path):
+    write_forced_point(tmp_path, 0, 3e6, listing if k == 0 else DOWN_ON)
+    write_forced_point(tmp_path, 1, 3e6, listing if k == 1 else UP_ON)
+    write_log(tmp_path, [point_line("loopforce", 0), point_line("loopforce", 1)])
+    code, figures, err = figures_of("loopforce", tmp_path, capsys)
+    assert code == 1 and np.isnan(figures["pm_deg"]) and np.isnan(figures[f"pm_{path}_deg"])
+    assert f"the {path} path does not conduct" in err
+
+
+def test_loopforce_listing_without_the_path_node_fails(tmp_path, capsys):
+    write_forced_point(tmp_path, 0, 3e6, {"xota.pu": 1.2})
+    write_forced_point(tmp_path, 1, 3e6, UP_ON)
+    write_log(tmp_path, [point_line("loopforce", 0), point_line("loopforce", 1)])
+    code, figures, err = figures_of("loopforce", tmp_path, capsys)
+    assert code == 1 and np.isnan(figures["pm_down_deg"]) and "lists no xota.pd" in err
+
+
+def test_loopforce_missing_or_garbled_point_fails(tmp_path, capsys):
+    write_forced_point(tmp_path, 0, 3e6, DOWN_ON)
+    write_log(tmp_path, [point_line("loopforce", 0)])
+    code, figures, _ = figures_of("loopforce", tmp_path, capsys)
+    assert code == 1 and np.isnan(figures["pm_deg"])
+    write_forced_point(tmp_path, 1, 3e6, UP_ON)
+    (tmp_path / "loopforce_1_v.dat").write_text("frequency v(x)\n1 garbled\n")
+    write_log(tmp_path, [point_line("loopforce", 0), point_line("loopforce", 1)])
+    code, figures, _ = figures_of("loopforce", tmp_path, capsys)
+    assert code == 1 and np.isnan(figures["pm_up_deg"]) and not np.isnan(figures["pm_down_deg"])
