@@ -85,10 +85,13 @@ CONTROLLER_PINS = {
 # Each is printed only while its row is unmet or its item stands in the pending list.
 
 ROW_NOTES = {
-    "well_clamp": "Hot and at VIN 1.0 V, the feed of the clamp's reference diode runs out of headroom, so "
-                  "the reference current falls and NW passes the replica's junction voltage. The array's "
-                  "junction current still stays inside its share of the ground-current budget (row "
-                  "``well_junction``).",
+    "reentry_mc": "The sample that misses has a light-load VOUT about 10 mV above the typical one. After the "
+                  "release G stops above its light-load level, the driver catches VOUT about 25 mV low and pulls "
+                  "G past that level, and VOUT rebounds about 30 mV above its own level before the up path, "
+                  "near its edge, lifts G again.",
+    "pm_active": "A path that conducts at 1 uA crosses above the output pole, which lies near 6 to 13 kHz at that "
+                 "load, and at 200 uA the up path's gain meets Rz and the pass array's transconductance. Idle, the "
+                 "loop keeps its margin at every load (row ``pm``).",
     "psrr": "At ss, 1.0 V and 100 uA the pass gate sits near its floor, so the loop has little gain left "
             "at 1 kHz.",
 }
@@ -96,15 +99,8 @@ ROW_NOTES = {
 # units that a figure's name ends with, for rows whose limits give none
 FIGURE_UNITS = {"ns": "ns", "us": "us", "mv": "mV", "ua": "uA", "pct": "%", "deg": "deg"}
 
-OPEN_ITEMS = {
-    "release-mismatch": "Under mismatch the 200 to 1 uA load release can fall into a slow relaxation cycle, "
-                        "and those samples fail the step bench's settling check. Only the fast corner's samples "
-                        "are rows of this run. Outside it, on the extracted core, 3 of 30 samples fail at typ "
-                        "(``signoff sim signoff/bunlo.toml step --corner typ --samples 30``) and 6 of 30 at slow "
-                        "(``make crossings``), 1 to 6 of 30 at the other crossings, and at ff, 70 C and VIN 1.5 V "
-                        "with high resistors and capacitors re-entry takes up to 67.6 us against 50 us "
-                        "(``make crossings``).",
-}
+# pending items that are no row, with more than their line in the pending list says
+OPEN_ITEMS = {}
 
 
 # CONFIGURATION
@@ -1370,11 +1366,11 @@ class Datasheet:
                         f"{'; '.join(figures)} against {limit_text(row)} ({tag}).")
             text += paragraph(sentence + (f" {ROW_NOTES[row.name]}" if row.name in ROW_NOTES else ""))
         pending = self.root / PENDING
-        keys = [line.split()[0] for line in pending.read_text().splitlines() if line.strip()] \
+        items = [line.split(None, 1) for line in pending.read_text().splitlines() if line.strip()] \
             if pending.is_file() else []
-        for key in keys:
-            if key in OPEN_ITEMS:
-                text += paragraph(OPEN_ITEMS[key])
+        for key, *reason in items:
+            if ":" not in key:
+                text += paragraph(OPEN_ITEMS.get(key, f"Open item ``{key}``: {' '.join(reason)}."))
         return text
 
     # SUMMARY

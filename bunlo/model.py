@@ -22,7 +22,14 @@ ISNS_CURRENTS = (0.0, 0.5e-6, 1.0e-6)  # A fed into the OTA's ISNS pin, three ta
 FLOOR = 0.05  # V, G at its floor in the well run
 DRIVER_GATES = (0.0, 0.025, 0.05, 0.075, 0.1, 0.15, 0.2, 0.3, 0.5, 0.7, 0.9)  # V, and VIN
 DRV_TOP = 0.9  # V, top of the OTA's DRV sweeps, past the tail node at every corner
-DRV_HIGH = 0.6  # V, DRV with the booster's sink on
+PATH_SPAN = 0.1  # V, FB on either side of REF in the path runs, past the pair's linear range
+PATH_STEP = 0.0025
+PATH_HEADROOM = 0.8  # V, VIN - G in the FB sweeps of the path runs
+WELL_DRV = 0.8  # V, top of the well run's DRV sweep, with the excess on at every corner
+WELL_DROP = 0.6  # V, deepest VIN - NW in the well run, past the replica junction voltage
+ENABLE_STEP = 0.0025  # V, G step across the floor detector's threshold
+CATCH_LEVELS = (0.1, 0.2, 0.3, 0.4)  # V, PD and VIN - PU where their capacitance is read
+UP_TOP = 50e-6  # A, top of the up path fits, what a release needs
 
 STEP_FROM = 10e-6
 STEP_TO = 100e-6
@@ -30,7 +37,7 @@ TSTEP = 100e-6
 TSTOP = 300e-6
 TSETTLE = 280e-6
 LOOP_LOADS = (1e-6, 200e-6)
-INNER_NODES = {"g": "g", "drv": "drv", "sb": "xota.sb", "nw": "xcore.nw"}  # model node, transistor node
+INNER_NODES = {"g": "g", "drv": "drv", "nw": "xcore.nw"}  # model node, transistor node
 
 SETTLE_LIMIT = 0.1e-3 / 1e-6  # V/s before the edge
 RAIL_MARGIN = 0.1  # V
@@ -66,9 +73,14 @@ def forward(vsd):
     return 0.5 * (vsd + np.sqrt(vsd * vsd + 1e-4))
 
 
-def pmos(vsg, vsd, current, vth, n, vt, lam=0.0):
+def channel(vsg, vsd, current, vth, n, vt, lam=0.0):
+    """EKV channel current of either type, with its voltages taken positive."""
     u = (vsg - vth) / (n * vt)
     return current * (ekv(u) - ekv(u - vsd / vt)) * (1.0 + lam * forward(vsd))
+
+
+def saturated(vsg, current, vth, n, vt):
+    return current * ekv((vsg - vth) / (n * vt))
 
 
 def degenerated(drive, a, v, n, vt):
@@ -80,39 +92,95 @@ def limited(current, node, resistance):
     return current * np.tanh(node / (resistance * current + 1e-18))
 
 
+def capped(current, cap, sharp):
+    return current / (1.0 + (current / cap) ** sharp) ** (1.0 / sharp)
+
+
+def smooth_min(first, second, sharp):
+    return first * second / (first ** sharp + second ** sharp) ** (1.0 / sharp)
+
+
 def driver_current(drv, g, p, vt):
     core = degenerated(drv, p["driver_a"], p["driver_v"], p["driver_n"], vt)
-    capped = core / (1.0 + (core / p["driver_cap"]) ** p["driver_sharp"]) ** (1.0 / p["driver_sharp"])
-    return limited(capped, g, p["driver_r"])
+    return limited(capped(core, p["driver_cap"], p["driver_sharp"]), g, p["driver_r"])
 
 
-def booster_current(sb, g, p, vt):
-    m = p["boost_m"] * vt
-    return p["boost_is"] * (ekv((p["boost_vp"] - sb) / m) - ekv((p["boost_vp"] - g) / m))
+def pair_sides(difference, tail, p):
+    """FB-side and REF-side currents of the pair; difference is REF - FB."""
+    t = np.tanh((difference - p["ota_offset"]) / p["ota_width"])
+    return 0.5 * tail * (1 + t), 0.5 * tail * (1 - t)
 
 
 def amplifier_current(difference, drv, tail, p):
-    """Current into DRV; difference is REF - FB."""
-    t = np.tanh((difference - p["ota_offset"]) / p["ota_width"])
+    """Current into DRV from the pair and its mirror, the catches left out."""
+    feed, drain = pair_sides(difference, tail, p)
     top = p["ota_top"] - drv
-    source = 0.5 * (1 + t) * np.tanh(top / p["ota_top_width"]) * (1 + forward(top) / p["ota_early"])
-    sink = 0.5 * (1 - t) * np.tanh(drv / p["ota_bottom_width"]) * (1 + forward(drv) / p["ota_early"])
-    return tail * (source - sink)
+    source = feed * np.tanh(top / p["ota_top_width"]) * (1 + forward(top) / p["ota_early"])
+    sink = drain * np.tanh(drv / p["ota_bottom_width"]) * (1 + forward(drv) / p["ota_early"])
+    return source - sink
 
 
-def well_down(drv, nw_gate, p, vt):
-    copy = degenerated(drv, p["copy_a"], p["copy_v"], p["copy_n"], vt)
+def balance_offset(difference, drv, p):
+    """The ota_offset that balances the pair at REF - FB = difference with DRV at drv."""
+    top = p["ota_top"] - drv
+    source = np.tanh(top / p["ota_top_width"]) * (1 + forward(top) / p["ota_early"])
+    sink = np.tanh(drv / p["ota_bottom_width"]) * (1 + forward(drv) / p["ota_early"])
+    return difference - p["ota_width"] * np.arctanh((sink - source) / (sink + source))
+
+
+def down_catch(drv, fb, pd, p, vt):
+    """Current from DRV into PD through the copy of the FB device."""
+    return channel(drv - fb, drv - pd, p["down_catch_is"], p["down_catch_vth"], p["down_catch_n"], vt)
+
+
+def up_catch(difference, drv, pu, tail, p, vt):
+    """Current from PU into DRV, a multiple of the REF side that fades as DRV rises."""
+    _, drain = pair_sides(difference, tail, p)
+    return (p["up_catch_ratio"] * drain * np.exp(-drv / (p["up_catch_n"] * vt))
+            * (1 - np.exp(-(pu - drv) / vt)))
+
+
+def down_diode(pd, p, vt):
+    return channel(pd, pd, p["down_diode_is"], p["down_diode_vth"], p["down_diode_n"], vt)
+
+
+def down_load(pd, p, vt):
+    """Current that the dead-zone source and the diode take from PD."""
+    return p["down_zone"] * (1 - np.exp(-pd / vt)) + down_diode(pd, p, vt)
+
+
+def down_current(pd, g, p, vt):
+    """Current that the down path sinks from G."""
+    mirror = saturated(pd, p["down_gain"] * p["down_diode_is"], p["down_diode_vth"], p["down_diode_n"], vt)
+    mirrored = capped(mirror, p["down_cap"], p["down_sharp"])
+    return limited(mirrored, g, p["down_r"])
+
+
+def up_load(drop, p, vt):
+    """Current that the dead-zone source and the degenerated diode feed into PU, VIN - PU = drop."""
+    return (p["up_zone"] * (1 - np.exp(-drop / vt))
+            + degenerated(drop, p["up_diode_a"], p["up_diode_v"], p["up_diode_n"], vt))
+
+
+def up_current(drop, vsg, p, vt):
+    """Current that the up path sources into G, capped by its G-gated copy of the replica."""
+    lift = saturated(drop, p["up_source_is"], p["up_source_vth"], p["up_source_n"], vt) + 1e-18
+    limit = saturated(vsg, p["up_copy_is"], p["up_copy_vth"], p["up_copy_n"], vt) + 1e-18
+    return smooth_min(lift, limit, p["up_sharp"])
+
+
+def well_down(drv, drop, p, vt):
+    """Pull-down from NW with G at its floor, VIN - NW = drop."""
+    copy = degenerated(drv, p["well_copy_a"], p["well_copy_v"], p["well_copy_n"], vt)
     excess = p["well_knee"] * softplus((copy - p["well_threshold"]) / p["well_knee"])
-    gate = p["gate_is"] * ekv((nw_gate - p["gate_vth"]) / (p["gate_n"] * vt))
-    drive = p["well_gain"] * excess
-    return drive * gate / np.sqrt(drive ** 2 + gate ** 2 + 1e-36)
+    steer = 1.0 / (1.0 + p["steer_ratio"] * np.exp((drop - p["clamp_v"]) / (p["steer_n"] * vt)))
+    return p["well_gain"] * excess * steer
 
 
 def well_restore(drop, p, vt):
-    """Pull-up and clamp current into NW at VIN - NW = drop."""
-    up = p["well_up"] * np.tanh(drop / p["well_up_width"])
-    exponent = np.minimum((drop - p["clamp_v"]) / (p["clamp_n"] * vt), 80.0)
-    return up + p["clamp_i"] * np.exp(exponent)
+    """Pull-up and array junction current into NW at VIN - NW = drop."""
+    junction = p["junction_i"] * np.exp((drop - p["clamp_v"]) / (p["junction_n"] * vt))
+    return drop / p["r_well"] + junction
 
 
 # FITS
@@ -141,7 +209,7 @@ def log_residual(model, data, floor):
     return np.log((np.abs(model) + floor) / (np.abs(data) + floor))
 
 
-def fit_pmos(vsg, vsd, current, vt, what, body=None, floor=1e-12):
+def fit_channel(vsg, vsd, current, vt, what, body=None, floor=1e-12):
     """Specific current, threshold, slope factor, and with body, lambda and the body coefficient."""
     current = np.asarray(current, dtype=float)
     if current.size < 5 or not np.all(np.isfinite(current)):
@@ -157,25 +225,11 @@ def fit_pmos(vsg, vsd, current, vt, what, body=None, floor=1e-12):
     def residual(x):
         vth = x[1] - (x[4] * body if body is not None else 0.0)
         lam = x[3] if body is not None else 0.0
-        return log_residual(pmos(vsg, vsd, x[0], vth, x[2], vt, lam), current, floor)
+        return log_residual(channel(vsg, vsd, x[0], vth, x[2], vt, lam), current, floor)
 
     x, rms = fit(residual, start, lower, upper, what)
     check_fit(what, rms, 0.15)
     return dict(zip(names, x)), rms
-
-
-def fit_degenerated(drive, current, vt, what, floor=1e-11):
-    """a, v and n of a source-degenerated NMOS from its current over its gate voltage."""
-    current = np.asarray(current, dtype=float)
-    if current.size < 5 or np.max(current) <= 10 * floor:
-        raise ModelError(f"{what}: no current to fit (largest {np.max(current):.3g} A)")
-
-    def residual(x):
-        return log_residual(degenerated(drive, x[0], x[1], x[2], vt), current, floor)
-
-    x, rms = fit(residual, [np.max(current) / 5, 0.4, 1.4], [1e-12, -0.5, 1.0], [1e-3, 1.5, 3.0], what)
-    check_fit(what, rms, 0.2)
-    return {"a": x[0], "v": x[1], "n": x[2]}, rms
 
 
 def fit_driver(drv, g, current, vt):
@@ -196,37 +250,8 @@ def fit_driver(drv, g, current, vt):
     return dict(zip(names, x)), rms
 
 
-def fit_booster(sb, g, current, vt):
-    keep = current > 1e-12
-    if np.count_nonzero(keep) < 10:
-        raise ModelError("booster: no current to fit")
-    names = ["boost_is", "boost_vp", "boost_m"]
-
-    def residual(x):
-        p = dict(zip(names, x))
-        return log_residual(booster_current(sb[keep], g[keep], p, vt), current[keep], 1e-11)
-
-    x, rms = fit(residual, [1e-7, 0.1, 1.2], [1e-12, -1.0, 0.5], [1e-2, 1.5, 3.0], "booster")
-    check_fit("booster", rms, 0.25)
-    return dict(zip(names, x)), rms
-
-
-def fit_limit(node, current, full, what):
-    """Resistance in current * tanh(node / (resistance * current)) from a sweep of the drain node."""
-    keep = (full > 1e-10) & (node > 0)
-    if np.count_nonzero(keep) < 5:
-        raise ModelError(f"{what}: no current to fit")
-
-    def residual(x):
-        return log_residual(limited(full[keep], node[keep], x[0]), current[keep], 1e-10)
-
-    x, rms = fit(residual, [1e5], [1e2], [1e9], what)
-    check_fit(what, rms, 0.3)
-    return float(x[0]), rms
-
-
 def fit_amplifier(sweeps, tails_start):
-    """Error amplifier from its current into a held DRV, at each tail current.
+    """Error amplifier from the pair's current into a held DRV, at each tail current.
 
     sweeps: one list a tail current of (difference, drv, current) arrays. The output conductance
     is left out here, since the currents near balance that show it are lost in the large ones.
@@ -266,32 +291,106 @@ def fit_tanh_step(x, y, what):
     return {"level": q[0], "centre": q[1], "width": q[2]}, rms
 
 
-def fit_well(drv, nw_gate, down, vt, start):
-    """Well generator: driver copy, threshold, knee, gain and the G-gated PMOS."""
-    names = ["copy_a", "copy_v", "copy_n", "well_threshold", "well_knee", "well_gain",
-             "gate_is", "gate_vth", "gate_n"]
+def fit_up_catch(drv, drain, current, vt):
+    """Ratio and slope of the up catch against the REF-side current, with PU held high."""
+    # below a nanoampere the drain junctions' leakage takes over, tens of picoamperes when hot
+    keep = (current > 1e-9) & (drain > 1e-10)
+    if np.count_nonzero(keep) < 5:
+        raise ModelError("up catch: no current to fit")
 
     def residual(x):
-        p = dict(zip(names, x))
-        return (well_down(drv, nw_gate, p, vt) - down) / (np.abs(down) + 2e-9)
+        return log_residual(x[0] * drain[keep] * np.exp(-drv[keep] / (x[1] * vt)), current[keep], 1e-10)
 
-    lower = [1e-12, -0.5, 1.0, 1e-11, 1e-11, 0.2, 1e-12, -0.5, 1.0]
-    upper = [1e-3, 1.5, 3.0, 1e-5, 1e-6, 20.0, 1e-2, 1.5, 3.0]
+    x, rms = fit(residual, [2.0, 1.4], [0.01, 0.5], [100.0, 5.0], "up catch")
+    check_fit("up catch", rms, 0.2)
+    return {"up_catch_ratio": x[0], "up_catch_n": x[1]}, rms
+
+
+def fit_down_load(pd, current, vt):
+    """Dead-zone source and diode at PD from the catch current that they take."""
+    names = ["down_zone", "down_diode_is", "down_diode_vth", "down_diode_n"]
+    if np.count_nonzero(current > 1e-7) < 5:
+        raise ModelError("down path diode: no current to fit")
+
+    def residual(x):
+        return log_residual(down_load(pd, dict(zip(names, x)), vt), current, 1e-10)
+
+    x, rms = fit(residual, [6e-9, 1e-7, 0.4, 1.4], [1e-11, 1e-12, -0.2, 1.0], [1e-6, 1e-2, 1.2, 3.0],
+                 "down path diode")
+    check_fit("down path diode", rms, 0.2)
+    return dict(zip(names, x)), rms
+
+
+def fit_down_output(pd, g, current, diode, vt):
+    """Mirror gain, cap and the limit near the G floor of the down path, from PD and G."""
+    names = ["down_gain", "down_cap", "down_sharp", "down_r"]
+    if np.count_nonzero(current > 1e-7) < 5:
+        raise ModelError("down path: no current to fit")
+
+    def residual(x):
+        return log_residual(down_current(pd, g, dict(diode, **dict(zip(names, x))), vt), current, 1e-8)
+
+    x, rms = fit(residual, [12.0, np.max(current), 4.0, 3e4], [0.5, 1e-8, 1.0, 1e2], [100.0, 1e-4, 20.0, 1e7],
+                 "down path")
+    check_fit("down path", rms, 0.2)
+    return dict(zip(names, x)), rms
+
+
+def fit_up_load(drop, current, vt):
+    """Dead-zone source and degenerated diode at PU from the catch current that they feed."""
+    names = ["up_zone", "up_diode_a", "up_diode_v", "up_diode_n"]
+    if np.count_nonzero(current > 3e-8) < 5:
+        raise ModelError("up path diode: no current to fit")
+
+    def residual(x):
+        return log_residual(up_load(drop, dict(zip(names, x)), vt), current, 1e-10)
+
+    x, rms = fit(residual, [6e-9, 1e-8, 0.4, 1.4], [1e-11, 1e-12, -0.5, 1.0], [1e-6, 1e-4, 1.5, 3.0],
+                 "up path diode")
+    check_fit("up path diode", rms, 0.2)
+    return dict(zip(names, x)), rms
+
+
+def fit_up_output(drop, vsg, current, copy, vt):
+    """The up path's output device and the sharpness of its cap, the G-gated copy known."""
+    names = ["up_source_is", "up_source_vth", "up_source_n", "up_sharp"]
+    if np.count_nonzero(current > 1e-7) < 5:
+        raise ModelError("up path: no current to fit")
+
+    def residual(x):
+        return log_residual(up_current(drop, vsg, dict(copy, **dict(zip(names, x))), vt), current, 1e-8)
+
+    x, rms = fit(residual, [1e-6, 0.4, 1.4, 4.0], [1e-12, -0.2, 1.0, 1.0], [1e-2, 1.2, 3.0, 8.0], "up path")
+    check_fit("up path", rms, 0.2)
+    return dict(zip(names, x)), rms
+
+
+def fit_well(drv, drop, down, vt, start):
+    """Well generator at the G floor: driver copy, threshold, knee, gain and the clamp's steering."""
+    names = ["well_copy_a", "well_copy_v", "well_copy_n", "well_threshold", "well_knee", "well_gain",
+             "steer_ratio", "steer_n"]
+
+    def residual(x):
+        p = dict(zip(names, x), clamp_v=start["clamp_v"])
+        return (well_down(drv, drop, p, vt) - down) / (np.abs(down) + 2e-9)
+
+    lower = [1e-12, -0.5, 1.0, 1e-11, 1e-11, 0.2, 0.05, 0.5]
+    upper = [1e-3, 1.5, 3.0, 1e-5, 1e-6, 20.0, 50.0, 5.0]
     x, rms = fit(residual, [start[name] for name in names], lower, upper, "well generator")
     check_fit("well generator", rms, 0.5)
     return dict(zip(names, x)), rms
 
 
 def fit_restore(drop, current, clamp_v, vt):
-    names = ["well_up", "well_up_width", "clamp_i", "clamp_n"]
+    """Pull-up resistance and array junction from the current into NW with the pull-down idle."""
+    names = ["r_well", "junction_i", "junction_n"]
 
     def residual(x):
         p = dict(zip(names, x), clamp_v=clamp_v)
         return log_residual(well_restore(drop, p, vt), current, 1e-10)
 
-    x, rms = fit(residual, [2e-8, 0.05, 1e-9, 1.5], [1e-11, 1e-3, 1e-15, 0.5], [1e-5, 1.0, 1e-4, 5.0],
-                 "well pull-up and clamp")
-    check_fit("well pull-up and clamp", rms, 0.3)
+    x, rms = fit(residual, [2e6, 1e-7, 1.5], [1e4, 1e-13, 0.5], [1e9, 1e-4, 5.0], "well pull-up and junction")
+    check_fit("well pull-up and junction", rms, 0.3)
     return dict(zip(names, x)), rms
 
 
@@ -385,28 +484,28 @@ wrdata ota_open.dat v(drv) i(vfb)"""
 
 
 def ota_drive_deck(corner):
-    # VBB held at 0 turns the booster off, and SB held high keeps its sink saturated
+    # PD and PU held keep both gate paths off, so G carries the driver alone, and the catches'
+    # currents are read at their sources
     body = ota_body(corner, f"""Vg g 0 0.5
 Vfb fb 0 {REF}
 Vdrv drv 0 0.35
-Vbb xota.vbb 0 0
-Vsb xota.sb 0 0.6""")
+Vdown xota.pd 0 0
+Vup xota.pu 0 {corner.vdd}""")
     lines = []
     for k, current in enumerate(ISNS_CURRENTS):
         lines += [f"alter iisns dc = {current:g}",
                   "alter vdrv dc = 0.35",
                   f"dc vfb {REF - 0.15:g} {REF + 0.15:g} 0.005",
-                  f"wrdata ota_fb_{k}.dat i(vdrv)"]
+                  f"wrdata ota_fb_{k}.dat i(vdrv) i(vdown) i(vup)"]
         for name, level in (("source", REF - 0.15), ("balance", REF), ("sink", REF + 0.15)):
             lines += [f"alter vfb dc = {level:g}",
                       f"dc vdrv 0 {DRV_TOP:g} 0.025",
-                      f"wrdata ota_{name}_{k}.dat i(vdrv)"]
-    # DRV falls in each sweep, so the release hold is cleared at its start and stays clear
+                      f"wrdata ota_{name}_{k}.dat i(vdrv) i(vdown) i(vup)"]
     lines += ["alter iisns dc = 0", f"alter vfb dc = {REF:g}"]
     for k, g in enumerate(driver_gates(corner)):
         lines += [f"alter vg dc = {g:g}",
                   f"dc vdrv {corner.vdd:g} 0 -0.04",
-                  f"wrdata ota_driver_{k}.dat i(vg) i(vsb) v(xota.hold)"]
+                  f"wrdata ota_driver_{k}.dat i(vg)"]
     return deck(corner, "Bunlo model fit: OTA and gate driver", body, "\n".join(lines))
 
 
@@ -414,36 +513,55 @@ def driver_gates(corner):
     return DRIVER_GATES + (corner.vdd,)
 
 
-BOOSTER_GATES = (0.05, 0.15, 0.25, 0.35, 0.45, 0.55, 0.65)
+def path_gate(corner):
+    return corner.vdd - PATH_HEADROOM
 
 
-def ota_side_deck(corner):
-    body = ota_body(corner, f"""Vg g 0 0.5
-Vfb fb 0 {REF - 0.05:g}
-Vdrv drv 0 0
-Vsb xota.sb 0 0.15""")
-    control = f"""dc vsb 0 0.4 0.02 vg 0.05 0.65 0.1
-wrdata ota_booster.dat i(vsb)
-alter vdrv dc = {DRV_HIGH}
-dc vsb 0 0.4 0.02 vg 0.05 0.65 0.1
-wrdata ota_booster_sink.dat i(vsb)
-alter vdrv dc = 0.3
-dc vfb {REF - 0.03:g} {REF + 0.06:g} 0.0005
-wrdata ota_release.dat i(vout) i(vg)
-alter vfb dc = {REF + 0.1:g}
-dc vg 0 {corner.vdd:g} 0.02
-wrdata ota_release_on.dat i(vg)
-alter vfb dc = {REF - 0.05:g}
-dc vg 0 {corner.vdd:g} 0.02
-wrdata ota_release_off.dat i(vg)
-alter vout acmag = 1
-ac dec 10 1k 10meg
-wrdata ota_vout_ac.dat i(vg) i(vsb)
-alter vout acmag = 0
-alter vg acmag = 1
-ac dec 10 1k 10meg
-wrdata ota_g_ac.dat i(vg)"""
-    return deck(corner, "Bunlo model fit: booster, release path and compensation", body, control)
+def ota_paths_deck(corner):
+    # A quiet copy with PD and PU held carries the driver alone at the same DRV, FB and G, so the
+    # difference of the two G currents is the paths' own. DRV is free in both.
+    body = f"""xota vin 0 ref fb drv g vout isns ibn bunlo_ota
+xquiet vin 0 ref fb quietdrv quietg vout quietisns quietibn bunlo_ota
+Vin vin 0 {corner.vdd}
+Vref ref 0 {REF}
+Vout vout 0 {VOUT}
+Vfb fb 0 {REF}
+Vg g 0 {path_gate(corner):g}
+Equiet quietg 0 g 0 1
+Iisns vin isns 0
+Iquiet vin quietisns 0
+Vdown xquiet.pd 0 0
+Vup xquiet.pu 0 {corner.vdd}"""
+    nodes = "i(vg) i(equiet) v(drv) v(xota.pd) v(xota.pu)"
+    lines = ["op", "print all > ota_paths.op"]
+    for k, current in enumerate(ISNS_CURRENTS):
+        lines += [f"alter iisns dc = {current:g}",
+                  f"alter iquiet dc = {current:g}",
+                  f"dc vfb {REF - PATH_SPAN:g} {REF + PATH_SPAN:g} {PATH_STEP:g}",
+                  f"wrdata ota_paths_{k}.dat {nodes} v(quietdrv)"]
+    lines += ["alter iisns dc = 0", "alter iquiet dc = 0"]
+    for name, level in (("down", REF - PATH_SPAN), ("up", REF + PATH_SPAN)):
+        lines += [f"alter vfb dc = {level:g}",
+                  f"dc vg 0 {corner.vdd:g} 0.025",
+                  f"wrdata ota_{name}_gate.dat {nodes}"]
+    lines += [f"alter vfb dc = {REF:g}",
+              "alter vout acmag = 1",
+              "ac dec 10 1k 10meg",
+              "wrdata ota_vout_ac.dat i(vg)",
+              "alter vout acmag = 0",
+              "alter vg acmag = 1",
+              "ac dec 10 1k 10meg",
+              "wrdata ota_g_ac.dat i(vg)",
+              "alter vg acmag = 0"]
+    # the catch nodes' capacitance over the swing that turns their diodes on
+    for name, source, rail, sign in (("pd", "vdown", 0.0, 1), ("pu", "vup", corner.vdd, -1)):
+        lines.append(f"alter {source} acmag = 1")
+        for k, level in enumerate(CATCH_LEVELS):
+            lines += [f"alter {source} dc = {rail + sign * level:g}",
+                      "ac dec 1 100k 10meg",
+                      f"wrdata ota_{name}_ac_{k}.dat i({source})"]
+        lines.append(f"alter {source} acmag = 0")
+    return deck(corner, "Bunlo model fit: gate paths and compensation", body, "\n".join(lines))
 
 
 def core_body(corner, levels):
@@ -477,16 +595,21 @@ def core_pass_deck(corner, levels):
               "alter vnw acmag = 1",
               "ac dec 10 1k 1meg",
               "wrdata core_nw_ac.dat i(vnw)"]
-    return deck(corner, "Bunlo model fit: pass array, replica and sense copy", core_body(corner, levels),
-                "\n".join(lines))
+    # FLOOR held keeps the floor detector from flipping as G sweeps, which costs gmin stepping at
+    # nearly every point; no current read here passes through it
+    body = f"{core_body(corner, levels)}\nVfloor xcore.floor 0 {corner.vdd}"
+    return deck(corner, "Bunlo model fit: pass array, replica and sense copy", body, "\n".join(lines))
 
 
 def core_well_deck(corner, levels, gates):
-    lines = []
-    for k, g in enumerate(gates):
-        lines += [f"alter vg dc = {g:.6g}",
-                  f"dc vdrv 0 0.8 0.02 vnw {corner.vdd - 0.5:g} {corner.vdd:g} 0.05",
-                  f"wrdata core_well_{k}.dat i(vnw)"]
+    # G rises through the floor detector's threshold up to the 10 uA level, with the excess on
+    lines = [f"alter vg dc = {FLOOR:g}",
+             f"dc vdrv 0 {WELL_DRV:g} 0.02 vnw {corner.vdd - WELL_DROP:g} {corner.vdd:g} 0.05",
+             "wrdata core_well.dat i(vnw)",
+             f"alter vdrv dc = {WELL_DRV:g}",
+             f"alter vnw dc = {corner.vdd - 0.1:g}",
+             f"dc vg 0 {max(gates):.4g} {ENABLE_STEP:g}",
+             "wrdata core_enable.dat i(vnw)"]
     return deck(corner, "Bunlo model fit: well generator", core_body(corner, levels), "\n".join(lines))
 
 
@@ -547,7 +670,7 @@ def fitted_model(parameters):
     """The fitted model card and the four-port regulator, its FB ends joined."""
     return f"""{model_card(parameters)}
 .subckt bunlo_ldo_model vin vss ref vout
-nregulator vin vss ref vout fb fb g drv sb nw bunlo_fitted
+nregulator vin vss ref vout fb fb g drv nw bunlo_fitted
 .ends bunlo_ldo_model
 """
 
@@ -575,7 +698,7 @@ wrdata model_tran.dat v(vout) v(vin) v(xmodel.g) v(xmodel.drv) v(xmodel.nw)"""
 def model_loop_deck(corner, parameters, osdi, levels):
     body = f"""{FIXTURE.format(vdd=corner.vdd)}
 {model_card(parameters)}
-nregulator vin 0 ref vout fbd x g drv sb nw bunlo_fitted
+nregulator vin 0 ref vout fbd x g drv nw bunlo_fitted
 Vprobe x fbd dc 0 ac 1
 Iprobe 0 x dc 0 ac 0
 Iload vout 0 {LOOP_LOADS[0]:g}
@@ -662,6 +785,11 @@ def outer_levels(start, stop, step):
 
 # MEASUREMENT AND FIT OF EACH BLOCK
 
+def pair_current(data):
+    """Current into a held DRV from the pair and mirror alone: the catches' currents added back."""
+    return np.real(data["i(vdrv)"] + data["i(vdown)"] + data["i(vup)"])
+
+
 def amplifier_parameters(corner):
     folder = corner.folder
     free = operating_point(folder, "ota_free.op", corner.vdd)
@@ -669,17 +797,17 @@ def amplifier_parameters(corner):
     # above the tail node the FB device's drain junction conducts, which no running point reaches
     reach = free["xota.tail"] + 0.03
 
+    vectors = ["i(vdrv)", "i(vdown)", "i(vup)"]
     sweeps = []
     tails_start = []
     for k in range(len(ISNS_CURRENTS)):
-        data = wave(folder, f"ota_fb_{k}.dat", ["i(vdrv)"])
-        fb_sweep = (REF - data.scale, np.full(data.scale.shape, 0.35), np.real(data["i(vdrv)"]))
+        data = wave(folder, f"ota_fb_{k}.dat", vectors)
+        fb_sweep = (REF - data.scale, np.full(data.scale.shape, 0.35), pair_current(data))
         sweep = [fb_sweep]
         for name, level in (("source", REF - 0.15), ("balance", REF), ("sink", REF + 0.15)):
-            data = wave(folder, f"ota_{name}_{k}.dat", ["i(vdrv)"])
+            data = wave(folder, f"ota_{name}_{k}.dat", vectors)
             keep = data.scale <= reach
-            sweep.append((np.full(np.count_nonzero(keep), REF - level), data.scale[keep],
-                          np.real(data["i(vdrv)"])[keep]))
+            sweep.append((np.full(np.count_nonzero(keep), REF - level), data.scale[keep], pair_current(data)[keep]))
         sweeps.append(sweep)
         tails_start.append(np.max(np.abs(fb_sweep[2])))
     shared, tails, rms = fit_amplifier(sweeps, tails_start)
@@ -699,6 +827,9 @@ def amplifier_parameters(corner):
     k = int(np.argmin(np.abs(currents)))
     gm = abs(np.gradient(currents, differences)[k])
     parameters["ota_early"] = float(base * gain[0] / gm)
+    # The balance comes from the open-DRV operating point, because the large-signal fit blurs an
+    # offset of a few mV, and the paths' thresholds and VOUT's level both rest on it.
+    parameters["ota_offset"] = float(balance_offset(REF - free["fb"], drv, parameters))
     band = (gain > 3) & (gain < 30)
     if np.count_nonzero(band) < 2 or gain[0] < 30:
         raise ModelError(f"open-DRV run: gain {gain[0]:.3g} at {freq[0]:.3g} Hz, no band of 3 to 30 to read the pole")
@@ -708,85 +839,142 @@ def amplifier_parameters(corner):
     return parameters, levels, {"error amplifier": rms}
 
 
-def driver_parameters(corner):
+def catch_parameters(corner, amplifier):
+    """Both catches from the held-DRV sweeps, their drains held by PD at 0 and PU at VIN."""
     folder = corner.folder
     vt = corner.vt
+    fbs, drvs, downs, ups, drains = [], [], [], [], []
+    for k, isns in enumerate(ISNS_CURRENTS):
+        tail = amplifier["tail_base"] + amplifier["tail_gain"] * isns
+        for name, level in (("source", REF - 0.15), ("balance", REF), ("sink", REF + 0.15)):
+            data = wave(folder, f"ota_{name}_{k}.dat", ["i(vdown)", "i(vup)"])
+            fbs.append(np.full(data.scale.size, level))
+            drvs.append(data.scale)
+            downs.append(np.real(data["i(vdown)"]))
+            ups.append(-np.real(data["i(vup)"]))
+            drains.append(np.full(data.scale.size, pair_sides(REF - level, tail, amplifier)[1]))
+    fb, drv, down, up, drain = (np.concatenate(column) for column in (fbs, drvs, downs, ups, drains))
+
+    # The down catch acts with FB within a few tens of mV of REF, so it is fitted where FB is at
+    # REF. With FB far below, its body (the tail node) sits further above DRV and body effect
+    # raises its threshold.
+    keep = (fb == REF) & (down > 1e-9) & (down < 5e-6)
+    found, rms_down = fit_channel(drv[keep] - fb[keep], drv[keep], down[keep], vt, "down catch", floor=1e-11)
+    parameters = {"down_catch_is": found["is"], "down_catch_vth": found["vth"], "down_catch_n": found["n"]}
+    # the up catch likewise acts with FB at or above REF
+    keep = fb >= REF
+    more, rms_up = fit_up_catch(drv[keep], drain[keep], up[keep], vt)
+    parameters.update(more)
+    return parameters, {"down catch": rms_down, "up catch": rms_up}
+
+
+def driver_parameters(corner):
+    folder = corner.folder
     gates = np.array(driver_gates(corner))
-    rows = [wave(folder, f"ota_driver_{k}.dat", ["i(vg)", "i(vsb)", "v(xota.hold)"]) for k in range(gates.size)]
+    rows = [wave(folder, f"ota_driver_{k}.dat", ["i(vg)"]) for k in range(gates.size)]
     drv = rows[0].scale
     if any(row.scale.size != drv.size for row in rows):
         raise ModelError("ota_driver: the DRV sweeps differ in length")
     into_g = np.array([np.real(row["i(vg)"]) for row in rows])
-    into_sb = np.array([np.real(row["i(vsb)"]) for row in rows])
-    clear = np.array([np.real(row["v(xota.hold)"]) < corner.vdd / 2 for row in rows])
 
-    # With G at 0 the driver carries nothing, so G takes only the release pull-up's leakage. The
-    # hold latch can set itself once DRV nears 0, and the points where it is set are left out.
-    if not abs(gates[0]) < 1e-9 or not np.any(clear[0]):
-        raise ModelError("ota_driver: no point with G at 0 and the hold clear")
-    leak = float(np.median(into_g[0][clear[0]]))
-    driver = leak - into_g
+    # with G at 0 the driver carries nothing, so G takes only the leakage of what else sits on it
+    if not abs(gates[0]) < 1e-9:
+        raise ModelError("ota_driver: no sweep with G at 0")
+    driver = np.median(into_g[0]) - into_g
     grid_drv, grid_g = np.meshgrid(drv, gates)
-    region = (grid_drv >= 0.15) & (grid_g > 0.0) & clear
-    parameters, rms_driver = fit_driver(grid_drv[region], grid_g[region], driver[region], vt)
-    parameters["pullup_leak"] = max(leak, 0.0)
-
-    # the booster's sink at SB 0.6 V, the same for every G
-    sink = -into_sb[np.argmin(np.abs(gates - 0.5))]
-    found, rms_sink = fit_degenerated(drv[drv >= 0.15], sink[drv >= 0.15], vt, "booster sink")
-    parameters.update(sink_a=found["a"], sink_v=found["v"], sink_n=found["n"])
-
-    # booster and its sink against SB
-    gates = np.array(BOOSTER_GATES)
-    data = wave(folder, "ota_booster.dat", ["i(vsb)"])
-    sb, boost = nested(data, "i(vsb)", gates.size)
-    grid_sb, grid_g = np.meshgrid(sb, gates)
-    found, rms_boost = fit_booster(grid_sb.ravel(), grid_g.ravel(), boost.ravel(), vt)
-    parameters.update(found)
-    data = wave(folder, "ota_booster_sink.dat", ["i(vsb)"])
-    _, both = nested(data, "i(vsb)", gates.size)
-    row = int(np.argmin(np.abs(gates - 0.5)))
-    sink_curve = boost[row] - both[row]
-    full = degenerated(DRV_HIGH, parameters["sink_a"], parameters["sink_v"], parameters["sink_n"], vt)
-    keep = sb > 0.005
-    parameters["sink_r"], rms_limit = fit_limit(sb[keep], sink_curve[keep], np.full(np.count_nonzero(keep), full),
-                                                "booster sink against SB")
-    return parameters, {"driver": rms_driver, "booster sink": rms_sink, "booster": rms_boost,
-                        "sink limit": rms_limit}
+    region = (grid_drv >= 0.15) & (grid_g > 0.0)
+    parameters, rms = fit_driver(grid_drv[region], grid_g[region], driver[region], corner.vt)
+    return parameters, {"driver": rms}
 
 
-def release_parameters(corner):
+def path_sweeps(corner):
+    """FB and G sweeps of the paths, each column over all points, and which sweep a point is from."""
     folder = corner.folder
+    operating_point(folder, "ota_paths.op", corner.vdd)
+    vectors = ["i(vg)", "i(equiet)", "v(drv)", "v(xota.pd)", "v(xota.pu)"]
+    columns = []
+
+    def add(data, difference, g, index, sweep):
+        count = data.scale.size
+        columns.append((difference, g, np.full(count, index), np.real(data["i(vg)"] - data["i(equiet)"]),
+                        np.real(data["v(drv)"]), np.real(data["v(xota.pd)"]), np.real(data["v(xota.pu)"]),
+                        np.full(count, sweep)))
+
+    for k in range(len(ISNS_CURRENTS)):
+        data = wave(folder, f"ota_paths_{k}.dat", vectors + ["v(quietdrv)"])
+        apart = np.max(np.abs(np.real(data["v(drv)"] - data["v(quietdrv)"])))
+        if not apart < 0.05:
+            raise ModelError(f"ota_paths_{k}.dat: DRV of the quiet copy strays by {apart * 1e3:.3g} mV")
+        add(data, REF - data.scale, np.full(data.scale.size, path_gate(corner)), k, "fb")
+    for name, difference in (("down", PATH_SPAN), ("up", -PATH_SPAN)):
+        data = wave(folder, f"ota_{name}_gate.dat", vectors)
+        add(data, np.full(data.scale.size, difference), data.scale, 0, name)
+    names = ("difference", "g", "index", "current", "drv", "pd", "pu", "sweep")
+    return {name: np.concatenate(column) for name, column in zip(names, zip(*columns))}
+
+
+def catch_capacitance(corner, name, source):
+    values = []
+    for k in range(len(CATCH_LEVELS)):
+        data = wave(corner.folder, f"ota_{name}_ac_{k}.dat", [f"i({source})"])
+        values.append(capacitance(data.scale, -data[f"i({source})"], 1e6, name.upper()))
+    return float(np.mean(values))
+
+
+def path_parameters(corner, known):
+    """Down and up paths from the catch nodes' levels in the FB and G sweeps."""
     vt = corner.vt
-    data = wave(folder, "ota_release.dat", ["i(vout)", "i(vg)"])
-    discharge = -np.real(data["i(vout)"])
-    step, rms_step = fit_tanh_step(data.scale - REF, discharge - discharge[0], "release trip")
-    parameters = {"release_trip": step["centre"], "release_width": step["width"], "dump": step["level"]}
+    point = path_sweeps(corner)
+    tail = known["tail_base"] + known["tail_gain"] * np.array(ISNS_CURRENTS)[point["index"]]
+    fb = REF - point["difference"]
+    drop = corner.vdd - point["pu"]
+    vsg = corner.vdd - point["g"]
+    parameters, residuals = {}, {}
 
-    on = wave(folder, "ota_release_on.dat", ["i(vg)"])
-    off = wave(folder, "ota_release_off.dat", ["i(vg)"])
-    lift = np.real(on["i(vg)"] - off["i(vg)"])
-    vsg = corner.vdd - on.scale
+    # a positive current leaves the OTA at G, which is the up path's direction
+    down_side = (point["sweep"] == "fb") & (point["difference"] > 0)
+    down_side |= (point["sweep"] == "down") & (point["g"] > 0)
+    pd = point["pd"][down_side]
+    caught = down_catch(point["drv"][down_side], fb[down_side], pd, known, vt)
+    found, residuals["down path diode"] = fit_down_load(pd, caught, vt)
+    parameters.update(found)
+    found, residuals["down path"] = fit_down_output(pd, point["g"][down_side], -point["current"][down_side],
+                                                    parameters, vt)
+    parameters.update(found)
 
-    # the hold latch, set with the comparator, adds its own small current below the copy's range
-    hold = float(np.median(lift[(vsg > 0.1) & (vsg < 0.3)]))
-    largest = float(np.max(lift))
-    if not 0 < hold < 0.01 * largest:
-        raise ModelError(f"release pull-up: hold current {hold:.3g} A against {largest:.3g} A at the most")
-    keep = (lift > 4 * hold) & (lift < 0.5 * largest)
-    found, rms_lift = fit_pmos(vsg[keep], vsg[keep], lift[keep] - hold, vt, "release pull-up", floor=1e-10)
-    parameters.update(pullup_is=found["is"], pullup_vth=found["vth"], pullup_n=found["n"], pullup_hold=hold,
-                      pullup_max=largest)
+    up_side = (point["sweep"] == "fb") & (point["difference"] < 0)
+    caught = up_catch(point["difference"][up_side], point["drv"][up_side], point["pu"][up_side], tail[up_side], known,
+                      vt)
+    found, residuals["up path diode"] = fit_up_load(drop[up_side], caught, vt)
+    parameters.update(found)
 
-    data = wave(folder, "ota_vout_ac.dat", ["i(vg)", "i(vsb)"])
+    # At full imbalance PU sits low and the up path is its G-gated copy alone. The model takes the
+    # copy in saturation, which it leaves only below a nanoampere, and the fit stops at the tens of
+    # microamperes that a release needs, below the currents where the short copies leave the
+    # square law.
+    full = (point["sweep"] == "up") & (point["current"] > 1e-9) & (point["current"] < UP_TOP)
+    far = np.full(np.count_nonzero(full), 10.0)
+    copy, residuals["up path copy"] = fit_channel(vsg[full], far, point["current"][full], vt, "up path copy",
+                                                  floor=1e-10)
+    parameters.update(up_copy_is=copy["is"], up_copy_vth=copy["vth"], up_copy_n=copy["n"])
+    up_side &= point["current"] < UP_TOP
+    found, residuals["up path"] = fit_up_output(drop[up_side], vsg[up_side], point["current"][up_side], parameters,
+                                                vt)
+    parameters.update(found)
+    parameters.update(c_down=catch_capacitance(corner, "pd", "vdown"), c_up=catch_capacitance(corner, "pu", "vup"))
+    return parameters, residuals
+
+
+def compensation_parameters(corner):
+    folder = corner.folder
+    data = wave(folder, "ota_vout_ac.dat", ["i(vg)"])
     # current from VOUT through Cc and Rz arrives at the held G
-    parameters["c_c"], parameters["r_z"] = series_rc(data.scale, data["i(vg)"], 1e4, 1e6)
-    parameters["c_boost"] = capacitance(data.scale, data["i(vsb)"], 1e5, "booster capacitor")
-    data = wave(folder, "ota_g_ac.dat", ["i(vg)"])
+    c_c, r_z = series_rc(data.scale, data["i(vg)"], 1e4, 1e6)
     # G's own capacitance is what G sees beyond the path from VOUT
-    through = wave(folder, "ota_vout_ac.dat", ["i(vg)"])["i(vg)"]
-    parameters["c_g"] = capacitance(data.scale, -data["i(vg)"] - through, 1e4, "G in the OTA")
-    return parameters, {"release trip": rms_step, "release pull-up": rms_lift}
+    through = data["i(vg)"]
+    data = wave(folder, "ota_g_ac.dat", ["i(vg)"])
+    c_g = capacitance(data.scale, -data["i(vg)"] - through, 1e4, "G in the OTA")
+    return {"c_c": c_c, "r_z": r_z, "c_g": c_g}
 
 
 def core_parameters(corner):
@@ -814,18 +1002,18 @@ def core_parameters(corner):
     current = np.concatenate(pass_all) / PASS_UNITS
     # the fit weighs the currents that the step and the loop pass through, 0.1 uA to 1 mA
     keep = (current * PASS_UNITS > 1e-7) & (current * PASS_UNITS < 2e-3)
-    found, rms_pass = fit_pmos(vsg[keep], vsd[keep], current[keep], vt, "pass unit", body=body[keep], floor=1e-10)
+    found, rms_pass = fit_channel(vsg[keep], vsd[keep], current[keep], vt, "pass unit", body=body[keep], floor=1e-10)
     parameters = {"pass_units": PASS_UNITS, "pass_is": found["is"], "pass_vth": found["vth"], "pass_n": found["n"],
                   "pass_lambda": found["lambda"], "pass_body": found["body"]}
 
     vsg = vdd - gates
     # replica and sense copy from the lightest load's current to the drive limit's
     keep = (replica > 1e-10) & (replica < 5e-6)
-    found, rms_replica = fit_pmos(vsg[keep], vsg[keep], replica[keep], vt, "replica", floor=1e-10)
+    found, rms_replica = fit_channel(vsg[keep], vsg[keep], replica[keep], vt, "replica", floor=1e-10)
     parameters.update(replica_is=found["is"], replica_vth=found["vth"], replica_n=found["n"])
     drop = vdd - listing["isns"]
     keep = (sense > 1e-10) & (sense < 2e-5)
-    found, rms_sense = fit_pmos(vsg[keep], np.full(np.count_nonzero(keep), drop), sense[keep], vt, "sense copy",
+    found, rms_sense = fit_channel(vsg[keep], np.full(np.count_nonzero(keep), drop), sense[keep], vt, "sense copy",
                                 floor=1e-10)
     parameters.update(sense_is=found["is"], sense_vth=found["vth"], sense_n=found["n"], sense_drop=drop)
     parameters["clamp_v"] = vdd - listing["xcore.na"]
@@ -840,7 +1028,7 @@ def core_parameters(corner):
 def gate_levels(corner, parameters):
     """G at its floor and where the pass carries 10 and 100 uA at VOUT 0.9 V and NW at VIN."""
     vsg = np.linspace(0.2, corner.vdd, 4001)
-    current = pmos(vsg, corner.vdd - VOUT, PASS_UNITS * parameters["pass_is"], parameters["pass_vth"],
+    current = channel(vsg, corner.vdd - VOUT, PASS_UNITS * parameters["pass_is"], parameters["pass_vth"],
                    parameters["pass_n"], corner.vt, parameters["pass_lambda"])
     levels = [FLOOR]
     for load in (10e-6, 100e-6):
@@ -850,31 +1038,29 @@ def gate_levels(corner, parameters):
     return levels
 
 
-def well_parameters(corner, gates, start):
+def well_parameters(corner, start):
     folder = corner.folder
     vt = corner.vt
-    nws = outer_levels(corner.vdd - 0.5, corner.vdd, 0.05)
-    drv_all, nwg_all, down_all = [], [], []
-    restore = None
-    for k, g in enumerate(gates):
-        data = wave(folder, f"core_well_{k}.dat", ["i(vnw)"])
-        drv, into_nw = nested(data, "i(vnw)", nws.size)
-        # with DRV at 0 only the pull-up and the clamp act on NW
-        idle = into_nw[:, :1]
-        if restore is None:
-            restore = idle[:, 0]
-        down = idle - into_nw
-        grid_drv, grid_nw = np.meshgrid(drv, nws)
-        drv_all.append(grid_drv.ravel())
-        nwg_all.append((grid_nw - g).ravel())
-        down_all.append(down.ravel())
+    nws = outer_levels(corner.vdd - WELL_DROP, corner.vdd, 0.05)
+    data = wave(folder, "core_well.dat", ["i(vnw)"])
+    drv, into_nw = nested(data, "i(vnw)", nws.size)
+    # with DRV at 0 only the pull-up and the array junction act on NW
+    restore = into_nw[:, 0]
+    down = restore[:, None] - into_nw
+    grid_drv, grid_nw = np.meshgrid(drv, nws)
     drop = corner.vdd - nws
     keep = drop > 0.005
     found, rms_restore = fit_restore(drop[keep], restore[keep], start["clamp_v"], vt)
-    found_well, rms_well = fit_well(np.concatenate(drv_all), np.concatenate(nwg_all), np.concatenate(down_all), vt,
-                                    start)
-    found.update(found_well)
-    return found, {"well pull-up and clamp": rms_restore, "well generator": rms_well}
+    more, rms_well = fit_well(grid_drv.ravel(), corner.vdd - grid_nw.ravel(), down.ravel(), vt, start)
+    found.update(more)
+
+    # the floor detector: the pull-down against G, where the highest G leaves it off
+    data = wave(folder, "core_enable.dat", ["i(vnw)"])
+    into_nw = np.real(data["i(vnw)"])
+    step, rms_enable = fit_tanh_step(-data.scale[::-1], (into_nw[-1] - into_nw)[::-1], "floor detector")
+    # the sweep cannot resolve a narrower step, and a narrower one only stiffens the transient
+    found.update(enable_level=-step["centre"], enable_width=max(step["width"], ENABLE_STEP / 2))
+    return found, {"well pull-up and junction": rms_restore, "well generator": rms_well, "floor detector": rms_enable}
 
 
 def divider_parameters(corner):
@@ -959,19 +1145,17 @@ def corner_from_environment(folder):
 def fitted_parameters(corner, pool):
     run = lambda name, text: pool.submit(run_ngspice, corner.folder, name, text)
     first = [run("ota_free", ota_free_deck(corner)), run("ota_drive", ota_drive_deck(corner)),
-             run("ota_side", ota_side_deck(corner)), run("divider", divider_deck(corner))]
+             run("ota_paths", ota_paths_deck(corner)), run("divider", divider_deck(corner))]
     for job in first:
         job.result()
     parameters, levels, residuals = amplifier_parameters(corner)
-    found, more = driver_parameters(corner)
+    for found, more in (catch_parameters(corner, parameters), driver_parameters(corner), divider_parameters(corner)):
+        parameters.update(found)
+        residuals.update(more)
+    found, more = path_parameters(corner, parameters)
     parameters.update(found)
     residuals.update(more)
-    found, more = release_parameters(corner)
-    parameters.update(found)
-    residuals.update(more)
-    found, more = divider_parameters(corner)
-    parameters.update(found)
-    residuals.update(more)
+    parameters.update(compensation_parameters(corner))
 
     run("core_pass", core_pass_deck(corner, levels)).result()
     found, more = core_parameters(corner)
@@ -981,10 +1165,11 @@ def fitted_parameters(corner, pool):
 
     gates = gate_levels(corner, parameters)
     run("core_well", core_well_deck(corner, levels, gates)).result()
-    start = {"copy_a": parameters["driver_a"] / 8, "copy_v": parameters["driver_v"], "copy_n": parameters["driver_n"],
-             "well_threshold": 0.6 * parameters["driver_cap"] / 8, "well_knee": 0.05 * parameters["driver_cap"] / 8,
-             "well_gain": 2.0, "gate_is": 1e-7, "gate_vth": 0.4, "gate_n": 1.4, "clamp_v": parameters["clamp_v"]}
-    found, more = well_parameters(corner, gates, start)
+    start = {"well_copy_a": parameters["driver_a"] / 8, "well_copy_v": parameters["driver_v"],
+             "well_copy_n": parameters["driver_n"], "well_threshold": 0.7 * parameters["driver_cap"] / 8,
+             "well_knee": 0.05 * parameters["driver_cap"] / 8, "well_gain": 2.0, "steer_ratio": 2.0, "steer_n": 1.5,
+             "clamp_v": parameters["clamp_v"]}
+    found, more = well_parameters(corner, start)
     parameters.update(found)
     residuals.update(more)
     return parameters, residuals

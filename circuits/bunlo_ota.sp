@@ -87,9 +87,9 @@ xdowncatch PD FB DRV TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps
 * about 6 nA of dead zone, so the catch's leakage at rest reaches nothing
 xdownzone PD IBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xdowndiode PD PD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* 80 IBN units cap the sink near 4.8 uA: at heavy load the path then slews G at a fixed current
-* instead of adding loop gain through Rz and the pass array
-xdownsink G PD DC2 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58
+* The sink mirrors the catch 16 times. 80 IBN units cap it near 4.8 uA, so at heavy load the
+* path slews G at a fixed current instead of adding loop gain through Rz and the pass array.
+xdownsink G PD DC2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
 xdowncap DC2 IBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=4 as=23.2 ad=23.2 ps=160.58 pd=160.58
 
 * UP PATH

@@ -174,7 +174,7 @@ def test_failed_row_is_stated_with_its_figure(project, capsys):
 def test_open_item_is_stated_and_noise_is_not_invented(document):
     code, project, text = document
     assert code == 0
-    assert "relaxation cycle" in text
+    assert "Open item ``sample-item``: a planted open item whose reason is its own line." in text
     assert "The output noise is not characterised in this run." in text
 
 

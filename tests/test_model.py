@@ -3,17 +3,17 @@ import pytest
 
 from bunlo import model
 from bunlo.model import ModelError
-from cases.synthetic import write_wave
+from cases.synthetic import write_op, write_wave
 
 VT = model.thermal_voltage(27.0)
 
 
 # SHAPES AND FITS
 
-def test_pmos_fit_recovers_its_parameters():
+def test_channel_fit_recovers_its_parameters():
     vsg = np.linspace(0.3, 0.9, 31)
-    current = model.pmos(vsg, vsg, 2e-7, 0.52, 1.45, VT)
-    found, rms = model.fit_pmos(vsg, vsg, current, VT, "synthetic diode")
+    current = model.channel(vsg, vsg, 2e-7, 0.52, 1.45, VT)
+    found, rms = model.fit_channel(vsg, vsg, current, VT, "synthetic diode")
     assert rms < 1e-3
     assert found["is"] == pytest.approx(2e-7, rel=0.02)
     assert found["vth"] == pytest.approx(0.52, abs=2e-3)
@@ -23,39 +23,36 @@ def test_pmos_fit_recovers_its_parameters():
 def test_pass_fit_recovers_triode_and_body_effect():
     grid = np.meshgrid(np.linspace(0.4, 0.9, 11), [0.05, 0.1, 0.3, 0.6], [0.0, 0.2])
     vsg, vsd, body = (axis.ravel() for axis in grid)
-    current = model.pmos(vsg, vsd, 3e-6, 0.6 - 0.25 * body, 1.6, VT, lam=0.4)
-    found, rms = model.fit_pmos(vsg, vsd, current, VT, "synthetic unit", body=body)
+    current = model.channel(vsg, vsd, 3e-6, 0.6 - 0.25 * body, 1.6, VT, lam=0.4)
+    found, rms = model.fit_channel(vsg, vsd, current, VT, "synthetic unit", body=body)
     assert rms < 1e-3
     assert found["body"] == pytest.approx(0.25, abs=0.01)
     assert found["lambda"] == pytest.approx(0.4, rel=0.05)
     assert found["vth"] == pytest.approx(0.6, abs=5e-3)
 
 
-def test_pmos_fit_refuses_a_curve_it_cannot_follow():
+def test_channel_fit_refuses_a_curve_it_cannot_follow():
     vsg = np.linspace(0.3, 0.9, 31)
-    current = model.pmos(vsg, vsg, 2e-7, 0.52, 1.45, VT)
+    current = model.channel(vsg, vsg, 2e-7, 0.52, 1.45, VT)
     current[::2] *= 3
     with pytest.raises(ModelError, match="residual"):
-        model.fit_pmos(vsg, vsg, current, VT, "zigzag")
+        model.fit_channel(vsg, vsg, current, VT, "zigzag")
 
 
-def test_degenerated_fit_tells_exponential_from_resistor():
-    drive = np.linspace(0.2, 0.9, 36)
-    current = model.degenerated(drive, 4e-8, 0.42, 1.3, VT)
-    found, _ = model.fit_degenerated(drive, current, VT, "synthetic copy")
-    assert found["a"] == pytest.approx(4e-8, rel=0.02)
-    assert found["v"] == pytest.approx(0.42, abs=3e-3)
-    assert found["n"] == pytest.approx(1.3, rel=0.02)
+@pytest.mark.parametrize("level", [0.337, 0.07])
+def test_floor_detector_step_is_read_against_g(level):
+    g = np.arange(0.0, 0.5, 0.0025)
+    down = 300e-9 / 2 * (1 - np.tanh((g - level) / 0.002))
+    found, _ = model.fit_tanh_step(-g[::-1], down[::-1], "synthetic floor detector")
+    assert -found["centre"] == pytest.approx(level, abs=3e-4)
+    assert found["width"] == pytest.approx(0.002, rel=0.1)
+    assert found["level"] == pytest.approx(300e-9, rel=0.01)
 
 
-@pytest.mark.parametrize("centre", [0.012, -0.008])
-def test_comparator_step_keeps_its_side(centre):
-    x = np.linspace(-0.03, 0.05, 161)
-    y = 1.3e-6 / 2 * (1 + np.tanh((x - centre) / 0.002))
-    found, _ = model.fit_tanh_step(x, y, "synthetic trip")
-    assert found["centre"] == pytest.approx(centre, abs=2e-4)
-    assert found["width"] == pytest.approx(0.002, rel=0.05)
-    assert found["level"] == pytest.approx(1.3e-6, rel=0.01)
+def test_floor_detector_that_never_enables_fails():
+    g = np.arange(0.0, 0.5, 0.0025)
+    with pytest.raises(ModelError, match="no step"):
+        model.fit_tanh_step(-g[::-1], np.zeros(g.size), "flat floor detector")
 
 
 def test_amplifier_fit_recovers_width_and_tails():
@@ -92,6 +89,104 @@ def test_capacitance_of_an_inductive_reading_fails():
     freq = np.logspace(3, 6, 31)
     with pytest.raises(ModelError, match="reads"):
         model.capacitance(freq, 1 / (1j * 2 * np.pi * freq * 1e-3), 1e4, "test node")
+
+
+# GATE PATHS AND WELL
+
+AMPLIFIER = {"ota_width": 0.13, "ota_offset": -0.003, "ota_top": 0.79, "ota_top_width": 0.09,
+             "ota_bottom_width": 0.05, "ota_early": 12.0}
+DOWN = {"down_zone": 5.6e-9, "down_diode_is": 4.5e-6, "down_diode_vth": 0.57, "down_diode_n": 1.45,
+        "down_gain": 12.5, "down_cap": 8e-6, "down_sharp": 1.5, "down_r": 16e3}
+UP = {"up_zone": 4.6e-9, "up_diode_a": 1.4e-8, "up_diode_v": 0.3, "up_diode_n": 1.7, "up_source_is": 7e-7,
+      "up_source_vth": 0.39, "up_source_n": 1.52, "up_copy_is": 2e-6, "up_copy_vth": 0.5, "up_copy_n": 1.54,
+      "up_sharp": 4.6}
+
+
+def test_balance_offset_zeroes_the_pair():
+    offset = model.balance_offset(-0.002, 0.33, AMPLIFIER)
+    current = model.amplifier_current(-0.002, 0.33, 1e-6, dict(AMPLIFIER, ota_offset=offset))
+    assert abs(current) < 1e-15
+
+
+def test_up_catch_fit_recovers_ratio_and_slope():
+    drv, drain = (axis.ravel() for axis in np.meshgrid(np.arange(0.0, 0.3, 0.025), [3e-7, 6e-7]))
+    current = 1.8 * drain * np.exp(-drv / (1.2 * VT))
+    found, rms = model.fit_up_catch(drv, drain, current, VT)
+    assert rms < 1e-3
+    assert found["up_catch_ratio"] == pytest.approx(1.8, rel=0.01)
+    assert found["up_catch_n"] == pytest.approx(1.2, rel=0.01)
+
+
+def test_down_path_fits_recover_diode_and_mirror():
+    pd = np.linspace(0.0, 0.6, 49)
+    found, rms = model.fit_down_load(pd, model.down_load(pd, DOWN, VT), VT)
+    assert rms < 0.01
+    assert found["down_zone"] == pytest.approx(5.6e-9, rel=0.05)
+    assert found["down_diode_vth"] == pytest.approx(0.57, abs=0.01)
+
+    pd, g = (axis.ravel() for axis in np.meshgrid(np.linspace(0.3, 0.6, 13), [0.02, 0.05, 0.1, 0.4, 0.8]))
+    found, rms = model.fit_down_output(pd, g, model.down_current(pd, g, DOWN, VT), DOWN, VT)
+    assert rms < 0.01
+    assert found["down_gain"] == pytest.approx(12.5, rel=0.05)
+    assert found["down_r"] == pytest.approx(16e3, rel=0.05)
+
+
+def test_up_path_fits_recover_diode_and_output():
+    drop = np.linspace(0.0, 0.9, 37)
+    found, rms = model.fit_up_load(drop, model.up_load(drop, UP, VT), VT)
+    assert rms < 0.01
+    assert found["up_zone"] == pytest.approx(4.6e-9, rel=0.05)
+    assert found["up_diode_v"] == pytest.approx(0.3, abs=0.01)
+
+    drop, vsg = (axis.ravel() for axis in np.meshgrid(np.linspace(0.2, 0.8, 25), [0.6, 0.8]))
+    found, rms = model.fit_up_output(drop, vsg, model.up_current(drop, vsg, UP, VT), UP, VT)
+    assert rms < 0.01
+    assert found["up_source_vth"] == pytest.approx(0.39, abs=0.01)
+
+
+@pytest.mark.parametrize("fit", [
+    lambda current: model.fit_up_catch(np.linspace(0, 0.3, 13), np.full(13, 3e-7), current, VT),
+    lambda current: model.fit_down_load(np.linspace(0, 0.6, 13), current, VT),
+    lambda current: model.fit_down_output(np.linspace(0.3, 0.6, 13), np.full(13, 0.5), current, DOWN, VT),
+    lambda current: model.fit_up_load(np.linspace(0, 0.9, 13), current, VT),
+    lambda current: model.fit_up_output(np.linspace(0.2, 0.8, 13), np.full(13, 0.8), current, UP, VT),
+])
+def test_path_fit_without_current_fails(fit):
+    with pytest.raises(ModelError, match="no current"):
+        fit(np.full(13, 1e-12))
+
+
+def test_well_fits_recover_steering_and_pull_up():
+    truth = {"well_copy_a": 5e-8, "well_copy_v": 0.42, "well_copy_n": 1.4, "well_threshold": 9e-8,
+             "well_knee": 2e-9, "well_gain": 1.0, "steer_ratio": 2.6, "steer_n": 1.33, "clamp_v": 0.51,
+             "r_well": 2e6, "junction_i": 1.5e-7, "junction_n": 1.37}
+    drv, drop = (axis.ravel() for axis in np.meshgrid(np.arange(0.0, 0.8, 0.02), np.arange(0.0, 0.61, 0.05)))
+    start = dict(truth, well_copy_a=4e-8, well_threshold=1e-7, steer_ratio=2.0, steer_n=1.5)
+    found, rms = model.fit_well(drv, drop, model.well_down(drv, drop, truth, VT), VT, start)
+    assert rms < 0.01
+    assert found["steer_ratio"] == pytest.approx(2.6, rel=0.05)
+
+    drop = np.arange(0.05, 0.61, 0.05)
+    found, rms = model.fit_restore(drop, model.well_restore(drop, truth, VT), 0.51, VT)
+    assert rms < 1e-3
+    assert found["r_well"] == pytest.approx(2e6, rel=0.01)
+
+
+def test_path_run_with_a_stray_quiet_copy_fails(tmp_path):
+    corner = model.Corner("typ", 1.2, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    write_op(tmp_path / "ota_paths.op", {"vin": 1.2, "drv": 0.33, "g": 0.4})
+    fb = np.linspace(0.2, 0.4, 81)
+    vectors = {"i(vg)": np.zeros(81), "i(equiet)": np.zeros(81), "v(drv)": np.full(81, 0.33),
+               "v(xota.pd)": np.zeros(81), "v(xota.pu)": np.full(81, 1.2), "v(quietdrv)": np.full(81, 0.45)}
+    write_wave(tmp_path / "ota_paths_0.dat", "v-sweep", fb, vectors)
+    with pytest.raises(ModelError, match="strays"):
+        model.path_sweeps(corner)
+
+
+def test_missing_path_run_fails(tmp_path):
+    corner = model.Corner("typ", 1.2, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    with pytest.raises(ModelError, match="missing"):
+        model.path_parameters(corner, {"tail_base": 6.6e-7, "tail_gain": 0.93})
 
 
 # UNDERSHOOT

@@ -349,7 +349,7 @@ def write_project(root, layout=True):
                                         + CONFIG.split('parasitics = "c"\n')[1])
     (signoff / "bunlo_core.limits.toml").write_text(CORE_LIMITS)
     (signoff / "bunlo_core.toml").write_text(CORE_CONFIG)
-    (signoff / "pending").write_text("release-mismatch   the release cycle under mismatch\n")
+    (signoff / "pending").write_text("sample-item   a planted open item whose reason is its own line\n")
 
     # the main run
     run = root / "build/signoff/bunlo"
