@@ -24,5 +24,9 @@ Cokl okl 0 2f
 
 * DIVIDER START
 * res_xhigh_po can hold the divider on a false operating point (FB at kilovolts, VOUT below
-* ground), so the operating point is started from the regulated levels.
+* ground), so the operating point is started from the regulated levels. The body of each unit
+* limits its current at large voltage, and the solver reached that state through the units'
+* inner nodes (t1, t2) alone, so those are started too.
 .nodeset v(vout)=0.9 v(xdut.xdivider.mid)=0.6 v(xdut.fb)=0.3
+.nodeset v(xdut.xdivider.xtop1.t1)=0.9 v(xdut.xdivider.xtop1.t2)=0.6 v(xdut.xdivider.xtop2.t1)=0.6
+.nodeset v(xdut.xdivider.xtop2.t2)=0.3 v(xdut.xdivider.xbottom.t1)=0.3 v(xdut.xdivider.xbottom.t2)=0

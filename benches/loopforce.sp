@@ -25,6 +25,8 @@ Iprobe 0 x dc 0 ac 0
 
 * divider started from its regulated levels, off the false state of res_xhigh_po
 .nodeset v(vout)=0.9 v(xdivider.mid)=0.6 v(fbd)=0.3 v(x)=0.3
+.nodeset v(xdivider.xtop1.t1)=0.9 v(xdivider.xtop1.t2)=0.6 v(xdivider.xtop2.t1)=0.6
+.nodeset v(xdivider.xtop2.t2)=0.3 v(xdivider.xbottom.t1)=0.3 v(xdivider.xbottom.t2)=0
 
 .control
 set wr_singlescale

@@ -90,7 +90,7 @@ ROW_NOTES = {
                   "G past that level, and VOUT rebounds about 30 mV above its own level before the up path, "
                   "near its edge, lifts G again.",
     "pm_active": "A path that conducts at 1 uA crosses above the output pole, which lies near 6 to 13 kHz at that "
-                 "load, and at 200 uA the up path's gain meets Rz and the pass array's transconductance. Idle, the "
+                 "load, and at 200 uA the paths' gain meets Rz and the pass array's transconductance. Idle, the "
                  "loop keeps its margin at every load (row ``pm``).",
     "psrr": "At ss, 1.0 V and 100 uA the pass gate sits near its floor, so the loop has little gain left "
             "at 1 kHz.",

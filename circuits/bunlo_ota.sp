@@ -84,8 +84,10 @@ xrz VOUT CZ VSS sky130_fd_pr__res_high_po w=0.35 l=40
 * nears TAIL, where the pair current no longer fits the gate driver, and then takes the
 * imbalance. Its body sits on TAIL with the pair, which keeps the well capacitance off DRV.
 xdowncatch PD FB DRV TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* about 6 nA of dead zone, so the catch's leakage at rest reaches nothing
-xdownzone PD IBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* About 30 nA of dead zone. It keeps the catch's leakage at rest off G, and it leaves the small
+* catch after a release to the driver: a 6 nA zone let the down path pull G past its light-load
+* level there, and VOUT rebounded out of the window in 3 of 30 samples at fast.
+xdownzone PD IBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3.2 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xdowndiode PD PD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * The sink mirrors the catch 16 times. 80 IBN units cap it near 4.8 uA, so at heavy load the
 * path slews G at a fixed current instead of adding loop gain through Rz and the pass array.

@@ -12,6 +12,13 @@ The first cut was then read netlist by netlist and simulated on the project's be
 short decks at conditions the benches did not reach. That review added R4 to R9. Each case was
 rerun here before its fix, and the fix is covered by the row or run named beside it.
 
+The built design was reviewed the same way, and its light-load dynamics were planned again. R10
+to R13 are cases seen in that review, and DR14 to DR20 came from a reading of the revised plan
+by hand. R10 to R13 were rerun here before any change: 3 of 30 samples at typ and 6 of 30 at
+slow failed the release's settle check, the wake-up dipped 284, 271 and 307 mV at typ, slow and
+fast, a clone of the last landing stopped at ``make typ`` for want of the core's GDS, and the
+well bench put NW 19.9 mV past NA at ss, 70 C (extracted core).
+
 Each finding below names the bench or test that covers it. Rows are the specification's unless
 marked as our own.
 
@@ -128,7 +135,8 @@ marked as our own.
        VOUT can sit above 0.945 V for hundreds of microseconds. The step bench saw only
        undershoot.
      - A comparator on REF and FB trips about 40 mV above target, pulls G up in proportion to
-       the pass current and discharges VOUT by about 4 uA until it falls back.
+       the pass current and discharges VOUT by about 4 uA until it falls back. Superseded by
+       R10: the class-B up path takes the release.
      - step bench, release points 100 to 10 uA and 200 to 1 uA; own rows overshoot (at most
        200 mV) and reentry (at most 50 us) at every corner
    * - R2
@@ -137,7 +145,8 @@ marked as our own.
        to uA, more than the undershoot allows, and its small coupling capacitor passes about
        1 uA at most.
      - The booster runs at a standing current of a quarter of the driver current, supplied by
-       the replica, with 2 pF of coupling. Its current counts in the quiescent current.
+       the replica, with 2 pF of coupling. Its current counts in the quiescent current. Superseded
+       by R11: the class-B down path carries the step, and the booster is gone.
      - step bench, undershoot row; iq row
    * - R3
      - serious
@@ -157,8 +166,8 @@ marked as our own.
        carries about the load current when the comparator releases and VOUT does not rebound.
        A latch set with the comparator keeps 20 to 30 nA from the bias flowing into G below the
        trip, and clears only once the driver carries about 30 nA, that is once the loop has VOUT
-       back at its light-load level. The dump stays with the comparator. Under mismatch at typ
-       and slow the release can still fall into a 40 us cycle, which is listed as open.
+       back at its light-load level. The dump stays with the comparator. This fix is superseded
+       by R10, which removes the comparator, pull-up, hold and dump.
      - step bench over 30 mismatch samples at fast; own rows overshoot_mc and reentry_mc
    * - R5
      - serious
@@ -211,3 +220,85 @@ marked as our own.
      - A sink loop bench: Tian loop gain at code 0 and 15 with the unit mirror as its load, and
        the follower's settling after VTEST powers up with REF present.
      - own rows sink_follower_pm and sink_follower_settle at every corner
+   * - R10
+     - serious
+     - The 200 to 1 uA release fails its settle check under mismatch in 3 of 30 samples at typ and
+       6 of 30 at slow. The samples cycle every 50 us between 0.90 and 0.935 V through the release
+       comparator, its pull-up and dump, the catch and the G-gated well pull-down.
+     - The release comparator, its hold latch, the VOUT dump and the booster are gone. Two
+       class-B gate paths driven from the error amplifier's pair, and a well generator with a
+       resistive pull-up and a floor-gated pull-down, hold no state.
+     - own rows overshoot_mc and reentry_mc, 30 samples at typ, slow and fast; every sample of
+       the sign-off run settles, and one at fast re-enters late (listed open)
+   * - R11
+     - serious
+     - A 1 to 200 uA step with a 1 us edge, the wake-up of the node's controller, dips VOUT by
+       271 to 314 mV. At 1 uA the driver, replica and booster run at nanoamps.
+     - A down path that sinks from G once DRV reaches the top of its range, sixteen times the
+       pair's imbalance and capped at 4.8 uA, and a base tail of 1 uA so that DRV crosses its
+       range within the edge.
+     - own rows wakeup (every corner) and wakeup_mc (30 samples at typ, slow and fast)
+   * - R12
+     - serious
+     - ``make typ``, ``make mc``, ``make selftest`` and ``make model`` stop at once on a fresh
+       clone, because the core's GDS is not drawn yet.
+     - Every make target that simulates depends on the GDS file target.
+     - ``.ci/run`` runs ``make typ`` on its clean checkout before ``make test``
+   * - R13
+     - moderate
+     - At ss, 70 C, VIN 1.0 V past the drive limit NW passes the replica reference NA by
+       19.9 mV, because the reference diode's current flows through NA.
+     - A steering pair at the pull-down's source, one lvt unit on NW and two with their gates
+       on NA. NA drives gates only, and its junction carries the whole 13 nA sink.
+     - own row well_clamp at 0 and 70 C on every corner
+   * - DR14
+     - serious
+     - Without a gate, a catch after a release at typ, 1 uA lifts DRV for about 2 us, and a
+       pull-down of 270 to 400 nA moves NW by 30 to 50 mV/us into a 30 to 60 us cycle.
+     - The pull-down is enabled only while G is at its floor, found by comparing a replica copy
+       at half density with a copy of the driver's cap device, with a unit on IBN for the cold
+       floor.
+     - release rows under mismatch at every corner; well bench, own row well_idle
+   * - DR15
+     - serious
+     - An up path of 50 mV/us at fast takes G to VIN while VOUT still falls at the load current,
+       and leaves a 0.5 V slew back.
+     - The up current passes a G-gated copy of 800 times the drive replica, so it fades as the
+       pass turns off.
+     - release rows under mismatch at every corner
+   * - DR16
+     - serious
+     - A dead zone from a second input pair needs about 28 mV at its upper edge, and fast
+       samples park at 0.97 to 0.99 V.
+     - The up path starts where DRV reaches its floor, that is at the pair's own balance.
+     - own rows reentry_mc at fast and startslow
+   * - DR17
+     - serious
+     - A net 5 nA into G at fast, 1 uA turns the driver off and puts 3.75 uA into the pass.
+     - Class-B paths behind dead zones of about 6 nA, with no standing current. The up path's
+       only current at rest is its output's leakage, which flows into G and which the driver
+       takes up.
+     - vout_max at fast, 1 uA; pm at 1 uA on every corner; the mismatch rows
+   * - DR18
+     - serious
+     - A class-B stage coupled to VOUT by a capacitor needs about 290 mV at its gate to reach
+       2 uA, and senses the change of VOUT, not its level.
+     - Dropped. The paths sense FB against REF through the error amplifier's pair, and the
+       booster is gone too.
+     - own row wakeup
+   * - DR19
+     - moderate
+     - The plan's Model and Layout sections still carried the release comparator, the dump and
+       the G-gated PMOS, and a model without the down path misses its row.
+     - The model carries both paths, with their catches on DRV, and the well as its resistor,
+       floor detector and steering clamp. The core layout was drawn again.
+     - model row at every corner; ``signoff run signoff/bunlo_core.toml`` (DRC, LVS, ignd on
+       the extracted core, the layout fault)
+   * - DR20
+     - moderate
+     - A path that reaches 2 uA within 30 to 100 mV crosses at 29 to 58 kHz at 1 uA, between the
+       output pole and the Rz zero, and taken from DRV leaves about 27 degrees.
+     - The paths take the pair's own currents through catches on DRV. A loop bench holds each
+       path on with a DC current at G.
+     - own row pm_active at 1, 10 and 200 uA; met at 10 uA only and listed open (see the
+       design failures, Gate paths: margin with a path held on)

@@ -14,6 +14,14 @@ False operating point of the divider in the step bench
    divider's res_xhigh_po false state. Every regulator bench now starts the divider from its
    regulated levels with a nodeset.
 
+False operating point through the divider's inner nodes
+   With the gate paths in place the reg bench at slow (VIN 1.25 V, 100 uA) and one slow sample
+   of the step bench settled with FB at -4.9 kV although the divider's ends had nodesets. The
+   body of a res_xhigh_po unit limits its current at large voltage, and the solver reached the
+   false state through each unit's inner nodes (t1, t2). The benches now start those six nodes
+   from their regulated levels too, and both cases solve at FB near 0.30 V. A second ``op`` with
+   gmin stepping turned off also left the false state, but on a point that had not converged.
+
 Drive sweep on a false operating point
    The first mc bench took the drive margin from a DC sweep of the load. At 0 uA the operating
    point settled in the bias's zero-current state (VOUT near 0 V), and a point at 20 uA fell to
@@ -219,9 +227,13 @@ Clamp past the replica reference when hot
       tracked, and the change was not kept.
 
    The replica's drain then moved to VOUT (see Replica junction with source and drain on one
-   net), which brought the excess at ss, 70 C to 19.9 mV. The own row well_clamp stays in the
-   pending list with its figure. A clamp whose reference diode current does not pass through
-   NA is the next step.
+   net), which brought the excess at ss, 70 C to 19.9 mV. The own row well_clamp stood in the
+   pending list with its figure, and a clamp whose reference diode current does not pass through
+   NA was the next step.
+
+   The clamp is now a steering pair at the pull-down's source, with NA on gates only (see the
+   design review, R13). NW stays 78 to 190 mV above NA at every corner and temperature, and the
+   row is met.
 
 Release hung below the trip under mismatch (superseded: the release path is gone)
    At ff, 70 C, 6 of 30 mismatch samples left VOUT above the window 200 us after a 200 to 1 uA
@@ -284,6 +296,38 @@ Release cycle under mismatch at typ and slow (superseded: the release path and t
    the count is 3 of 30 at typ and 6 of 30 at slow. A well pull-up that grows as G rises is the
    next step. No row runs these samples yet, and the pending list carries the case.
 
+Well floor detector on IBN alone
+   A unit on IBN with its source on G was meant to find G's floor. Only at ss, 0 C does G fall
+   onto the node under the cap device; elsewhere it stops where the drive replica carries the cap
+   current, 65 to 210 mV at VIN 1.0 V. The unit carried 6.6 nA at the cold floor and 0.17 nA at
+   the ff, 70 C one, so no reference current served both. The detector now compares a replica
+   copy at half density with a copy of the cap device, and the IBN unit helps at the cold floor.
+
+Narrow replica units in the floor detector
+   A copy built of 1 or 1.5 um pfet units ran 1.5 to 3 times the replica's density at ss. The
+   copy keeps the replica's 4.5 um unit and gets its half density from 40 units in series.
+
+Well pull-down gain and the 200 uA margin
+   Doubling the pull-down mirror for more forward bias cut the margin at 200 uA, slow, to 34 deg:
+   above the NW pole the well path's gain is the pull-down's transconductance over the well
+   capacitance. The ratio stays at 2.
+
+Well pull-down mirror under mismatch
+   With a resistive pull-up the forward bias is the pull-down current times 2 Mohm, so the
+   mirror's offset sets the drive of a sample. At 2/1 one of 30 slow samples fell to about
+   340 uA of drive. The mirror is 5/2 (10 um2 a device).
+
+Well threshold with the new gate drive
+   With the booster gone the driver carries the replica's whole current, so at 100 uA, ss, 0 C
+   DRV sat higher and the excess reached NW (8.1 mV against the 5 mV of row well_idle). The
+   threshold is now 0.7 of the cap (1.5 mV). At 0.8 the drive of one of 30 slow samples fell to
+   413 uA; at 0.7 the lowest is 531 uA (scratch mc runs on the schematic, not kept).
+
+Drive ramp pulled VOUT below ground
+   The mc bench's ideal current ramp kept drawing past the drive limit and pulled VOUT below
+   -0.1 V in 3 of 30 samples, which voided them. The ramp's load now lets go as VOUT nears VSS
+   (a current that follows tanh(VOUT / 50 mV)), so it draws its full value above 0.2 V.
+
 Gate paths: up catch on a fixed floor
    The first up path clamped DRV at about 55 mV with an NMOS on a fixed bias and mirrored the
    current it supplied onto G. At ff, 70 C and 1 uA DRV rests at 0.15 V, so a clamp that stays
@@ -335,6 +379,33 @@ Gate paths: rebound after the release catch
       30 within 33.3 us at typ, but 1 of 30 at fast re-entered at 69.8 us, where the light-load
       VOUT sits highest.
 
+   With the final core and a down mirror of 16 the catch grew stronger, and 1 of 30 at typ and
+   3 of 30 at fast re-entered late (63.8 to 75.1 us, sign-off run on the extracted core). A
+   down-path dead zone of 30 nA instead of 6 nA leaves the small catch to the driver, and the
+   sign-off run now gives 1 of 90 samples late: 79.4 us at fast, sample 6, against 35.5 us or
+   less for the other 89. The row stays open with that figure.
+
+Gate paths: margin with a path held on
+   The loopforce bench holds a path on with a DC current at G (1 uA in, beyond the driver's
+   cap, or iload/300 + 0.1 uA out, beyond the replica). In the sign-off run (extracted core) the
+   loop keeps 70 to 99 deg at 10 uA either way. At 1 uA a conducting down path leaves 17.7 to
+   25.3 deg and the up path 20.5 to 28.2 deg, and at 200 uA the two leave -51.0 to 15.6 deg. At
+   1 uA the idle loop already crosses at about 7 kHz, next to the 6 to 13 kHz output pole, and a
+   path that gives the microamps the wake-up needs within 100 mV of dip has about ten times the
+   idle gate path's transconductance. At 200 uA the paths' gain meets Rz and the pass array's
+   5 mS, and the loop crosses near 2 MHz.
+   Three attempts (scratch loop runs on the schematic, not kept):
+
+   1. A linear down mirror of 8 or 12, with and without the 4.8 uA cap: 20 to 31 deg at 1 uA on
+      every corner, crossing at 20 to 30 kHz; with 1.5 to 3 uA into G, 31 to 46 deg.
+   2. An expanding down path (mirror 1.5 to 3, 350 to 700 kOhm under its diode): 28 to 33 deg at
+      1 uA, and the wake-up dip rose to 253 and 261 mV at typ.
+   3. A down mirror of 6 or 8 with the cap: 122 to 155 deg at 200 uA, slow and fast, but the
+      wake-up dip at fast rose to 209 and 225 mV.
+
+   The row stays open with its figures. The transient rows, which cross these operating points
+   in large signal, settle in every sample.
+
 Booster
    With the gate paths in place the transient booster moved no figure by more than 1 mV
    (220.0 against 217.2 mV of wake-up dip at typ), and its standing current at light load is a
@@ -364,6 +435,12 @@ Replica junction with source and drain on one net
    extracted with its drawn areas. On the schematic this also moved the clamp's excess at ss,
    70 C from 42.6 to 19.9 mV.
 
+Resistor rings of two lengths
+   Where a 202.89 um resistor shared its ring with a 167.4 um one, the two rings' contact rows
+   overlapped out of step, and Magic refused the partial overlap between subcells. The odd-sized
+   neighbour is drawn without contacts on the shared side, as are the floor detector's row over
+   the replica copy and the floor switch.
+
 Wire loads in the drawn core
    LVS cannot match ideal capacitors, so the core's estimated wire loads left the schematic when
    the layout was drawn. Every regulator bench now simulates the extracted core.
@@ -381,9 +458,30 @@ Model operating point at VOUT of -14 V
    settled far off the rails. Each inner node now has 1 pS to VSS, and G, DRV, SB and NW get
    nodesets from the transistor step's operating point.
 
-Driver fit off by the hold current
+Driver fit off by the hold current (superseded: the hold is gone)
    In a rising DRV sweep the release hold set itself while DRV was near 0 V, and its current
    entered the driver fit. DRV is now swept downward, and points with the hold set are dropped.
+
+Model amplifier with the catches on DRV
+   Held-DRV sweeps past the catches' levels carried microamps of catch current into DRV, which
+   the pair's shape could not follow (residual 0.28). The fit runs hold PD and PU, read the
+   catch currents at those sources, fit the pair alone and the catches apart.
+
+Model paths as static dead zones
+   Paths written as static functions of FB - REF gave 51 mV of undershoot against 71 mV at typ
+   (27.7 %). In the circuit the down path acts only after DRV reaches its catch and the catch
+   has charged PD to the diode's turn-on, about 0.25 us later. The model carries both catches
+   on DRV with the PD and PU nodes and their measured capacitance.
+
+Model step aborted at PU
+   A Newton step put PU above VIN, the difference of the up output and its copy went negative,
+   and a smooth minimum raised it to a non-integer power. The mirror output, up output and copy
+   are taken in saturation, where they stay positive.
+
+Model offset from the large-signal fit
+   The fit put the pair's balance 7.3 mV above REF at slow where the OTA balances 2.0 mV above
+   it, and the model's VOUT started 19 mV high. The offset now comes from the open-DRV operating
+   point.
 
 OTA gain 3.4 times too high
    The large-signal fit lost the OTA's output conductance. It is now set from the measured

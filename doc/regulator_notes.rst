@@ -3,8 +3,8 @@ Regulator design notes
 
 The regulator is three hand-written blocks: ``bunlo_core`` (pass array, drive replica, sense
 copy, well-bias generator and clamp), ``bunlo_ota`` (bias, error amplifier, gate driver,
-compensation, booster and release path) and ``bunlo_divider``. It follows the architecture's
-sections Gate drive, Blocks and Budgets.
+compensation and the two class-B gate paths) and ``bunlo_divider``. It follows the
+architecture's sections Gate drive, Light-load dynamics, Blocks and Budgets.
 
 Unless a table names another command, every figure below comes from ``signoff run
 signoff/bunlo.toml`` (sign-off 1.6c) on 2026-12-25. That run simulates ``bunlo_core`` from
@@ -29,14 +29,13 @@ wide (see Resistor change).
 - The replica (20 units of 4.5/0.18 in series) and the sense copy (4 units of 3.5/0.18) use
   the pass length. Our first replica was a single 8/1.25 device. Its threshold is 0.2 V above
   the pass unit's, and the array ran at 80 000 times its current instead of 400.
-- The sense copy feeds the OTA tail, so the tail goes from 0.5 uA at light load to about
-  1.5 uA at 200 uA.
-- The booster is a common-gate NMOS with 2 pF from VOUT to its source. Its standing current
-  is a quarter of the driver current, taken from a degenerated copy of the driver, so the
-  replica supplies it at every load. We first tried a fixed 30 nA standing current with a
-  fixed cancel current from VIN. The two differ by a few nA across the lvt length bins (-4 nA
-  at typical), the pass array multiplies that by 750, and at no load VOUT rose out of the
-  window.
+- The sense copy feeds the OTA tail, so the tail goes from 1 uA at light load to about
+  2 uA at 200 uA. The base was 0.5 uA until the gate paths came in. A larger tail lets DRV
+  cross its range within a 1 us load edge, which the wake-up needs at fast.
+- The first cut had a transient booster, a common-gate NMOS with 2 pF from VOUT to its source
+  and a standing current of a quarter of the driver's. With the gate paths in place it moved no
+  figure by more than 3 mV, and its standing current at 1 uA is a quarter of a nanoamp, so it
+  was removed.
 
 Resistor change
 ---------------
@@ -57,50 +56,56 @@ bench starts it from its regulated levels with a nodeset.
    * - Figure
      - First cut
      - After the change
-     - Now
    * - Ground current, 70 C, 1.0 V, 200 uA (typ, slow, fast)
      - 3.06, 2.74, 3.43 uA
-     - 3.01, 2.79, 3.30 uA
      - 3.01, 2.79, 3.30 uA
    * - Phase margin at 1 uA (typ, slow, fast)
      - 53.1, 48.3, 69.8 deg
      - 53.2, 48.5, 69.6 deg
-     - 53.8, 49.4, 68.8 deg
    * - Phase margin at 200 uA (typ, slow, fast)
      - 94.1, 59.8, 85.2 deg
      - 94.2, 59.8, 89.6 deg
-     - 86.6, 59.8, 85.5 deg
    * - Drive at ss, 0 C, 1.0 V
      - 771 uA
      -
-     - 792 uA
    * - Mean less 3 sigma of VOUT, 30 samples
      - 0.8829 V
      -
-     - 0.8848 V
    * - PSRR at 1 kHz, slow
      - 23.5 dB
-     - 25.1 dB
      - 25.1 dB
 
 The first cut's figures are from the previous results table, on the schematic. "After the
 change" is ``signoff sim signoff/bunlo.toml reg step loop iq ignd startup --corner
 typ,slow,fast`` on the schematic with only the resistors and MIM plates changed; drive and
-mismatch were not run at that step. "Now" adds the release hold, the extracted core and Rz of
-about 40 kOhm, and comes from the sign-off run named at the top. The resistor change itself moved every row by under 0.2 uA or 5 degrees.
+mismatch were not run at that step. The resistor change moved every row by under 0.2 uA or 5
+degrees. The rows of the present circuit are in Results.
 
 Well-bias generator and clamp
 -----------------------------
 
-An uncapped 1/8 copy of the driver is compared with 0.6 times 1/8 of the driver cap, and only
-the excess is mirrored onto NW. The pull-down passes through an lvt PMOS gated by G, so the
-well moves only while G is near its floor. A 20 nA pull-up returns NW to VIN, and 7.2 pF of
-MIM from NW to VIN compensates the well path.
+An uncapped 1/8 copy of the driver is compared with 0.7 times 1/8 of the driver cap, and the
+excess is mirrored into the clamp's steering pair. The pull-down acts only while a floor
+detector finds G at its floor. About 2 Mohm of res_high_po (12 units) pulls NW back to VIN, and
+7.2 pF of MIM from NW to VIN compensates the well path. With a resistive pull-up VIN - NW is a
+static function of the excess, and NW returns to within 5 mV of VIN 40 to 70 us after the
+excess ends (the 20 nA pull-up of the first cut took about 50 ms).
 
-The clamp reference is one pass unit in its own well, with source and gate on VIN and drain on
-VOUT, so it copies both junctions of a unit. Its node NA sits one junction drop (about 7 nA)
-below VIN. An NMOS follower from VIN, ten times the reference diode, supplies the pull-down
-current before NW falls much below NA.
+G has two floors. At ss, 0 C the replica cannot carry the cap current above the node under the
+cap device, and G falls onto that node. At every other corner G stops where the drive replica
+carries the cap current, 65 to 210 mV at VIN 1.0 V. The detector compares a G-gated copy of the
+replica at half its density (40 replica units in series) with a 5/12 copy of the cap device
+and its degeneration, and a unit on IBN with its source on G, mirrored four times, helps at
+the cold floor. It puts at most 7 nA into G, and only near that floor. Away from the floor a
+PMOS shorts the copy's diode, so no excess reaches NW during a catch. The pull-down is off by
+51 mV above the floor at every corner. The floors and that margin come from scratch runs of the
+core on the schematic with the threshold at 0.6 of the cap, not kept.
+
+The clamp's reference is one pass unit in its own well, with source and gate on VIN and drain
+on VOUT, so it copies both junctions of a unit. The whole 13 nA IBN-mirror sink runs through it,
+and its node NA drives gates only. The pull-down sinks the common source of a steering pair of
+lvt units, one diode-connected on NW and two with their gates on NA and drains on VIN. As NW
+nears NA the pull-down current moves to the VIN side, so NW stays above NA.
 
 The well bench shows the technique at work. It runs at VIN 1.0 V, at 0 and 70 C on every
 corner, with resistive loads that draw 1 uA to 2 mA at 0.9 V, each load a fresh settled run.
@@ -120,98 +125,111 @@ the 14 units' junctions driven by the array's own VIN, VOUT and NW.
      - VIN - NA
      - Junction at 2 mA
    * - typ, 0 C
-     - 0
-     - 83
-     - 283
-     - 413
-     - 483
-     - 483
-     - 498
-     - 8 nA
+     - 0.01
+     - 112
+     - 280
+     - 316
+     - 350
+     - 454
+     - 578
+     - 3.4 nA
    * - typ, 70 C
-     - 0
-     - 38
-     - 262
-     - 356
-     - 375
-     - 389
-     - 377
-     - 178 nA
-   * - slow, 0 C
-     - 0
-     - 140
-     - 327
-     - 448
-     - 463
-     - 463
-     - 501
-     - 4 nA
-   * - slow, 70 C
-     - 0
-     - 39
-     - 263
-     - 366
-     - 385
-     - 393
-     - 373
-     - 200 nA
-   * - fast, 0 C
-     - 0
-     - 43
-     - 254
+     - 0.05
+     - 76
+     - 131
+     - 165
+     - 195
+     - 286
      - 391
-     - 469
-     - 500
-     - 496
-     - 14 nA
+     - 14.0 nA
+   * - slow, 0 C
+     - 1.51
+     - 161
+     - 330
+     - 391
+     - 422
+     - 473
+     - 570
+     - 6.1 nA
+   * - slow, 70 C
+     - 0.05
+     - 87
+     - 196
+     - 225
+     - 247
+     - 304
+     - 382
+     - 21.8 nA
+   * - fast, 0 C
+     - 0.01
+     - 79
+     - 204
+     - 236
+     - 267
+     - 396
+     - 586
+     - 0.6 nA
    * - fast, 70 C
-     - 0
-     - 37
-     - 266
-     - 346
-     - 363
-     - 380
-     - 381
-     - 144 nA
+     - 0.05
+     - 27
+     - 71
+     - 108
+     - 141
+     - 255
+     - 400
+     - 6.6 nA
 
-Up to 100 uA NW sits at VIN (at most 0.05 mV of forward bias). From 200 uA the gate reaches its
-floor and the well takes over, and past the drive limit (VOUT leaves the window between 600 uA
-and 1 mA at VIN 1.0 V) the clamp alone holds NW. The array's junction current stays under its 0.3 uA share of
-the ground-current budget, at 0.200 uA worst (slow, 70 C). At the ground-current row's own
-point (200 uA) the junction carries under 0.1 nA.
+Up to 100 uA NW sits at VIN (1.5 mV at most, at ss, 0 C and 100 uA, where G is within 15 mV
+of its floor). From 200 uA the gate nears its floor and the well takes over, and past the drive
+limit the clamp holds NW at or above NA: NW ends 78 to 190 mV above NA at 2 mA. The forward bias
+follows the pull-down current through the 2 Mohm pull-up, so it rises along the load ramp instead
+of jumping to the clamp. The array's junction carries 21.8 nA at most, against its 0.3 uA share
+of the ground-current budget. The floor detector's comparator adds about 0.14 uA to the ground
+current at its row's point.
 
-Hot, NW goes past the replica reference by up to 19.9 mV (slow, 70 C), where the architecture
-asks the clamp to hold it at or below. The reference diode's PMOS feed runs out of headroom at
-VIN 1.0 V and 70 C, so the reference current falls and the follower's gate sits low. The own
-row well_clamp is listed as open, with the attempts in the design failures.
+Gate paths
+----------
 
-Release path
-------------
+The gate driver is capped at about 0.75 uA, and at light load every current that moves G scales
+with the load. Two class-B paths move G when the error amplifier's pair is out of balance, and
+carry nothing inside their dead zones. Both take their edge from DRV, the pair's own output, so
+no second input pair adds an offset, and both take their current from the pair.
 
-When the load falls from 200 to 1 uA, the pass keeps its old current until G has risen by
-about 160 mV against VOUT, and the replica alone lifts G through 40 pF in hundreds of
-microseconds. A small comparator on REF and FB (27 nA tail, 50 um2 a device) trips once FB is
-about 14 mV above REF. It then pulls G up by 540 times a G-gated copy of the replica and
-discharges VOUT at 1.3 uA (0.9 uA at slow, 2.1 uA at fast, read from operating points of
-scratch decks on the extracted core, not kept). Because the pull-up fades as the pass turns
-off, G stops near its light-load level.
+- Down path (the wake-up). A catch copies the FB input device with its source on DRV. It
+  conducts once DRV nears TAIL, where the pair current no longer fits the driver, and then
+  takes the pair's imbalance. Past a dead zone of about 30 nA a diode mirrors it onto G 16 times
+  over, and 80 IBN units cap the sink near 4.8 uA. The catch's body sits on TAIL with the pair,
+  which keeps its well's capacitance off DRV.
+- Up path (the release). A catch of twice the mirror output with its source on DRV supplies
+  the REF-side current that the FB side no longer takes once DRV falls to its floor. Past a dead
+  zone of about 6 nA it feeds a PMOS diode with 3.5 Mohm in its source, so the output (three
+  times the diode) grows as Ic exp(Ic R / nUt): tens of nA from the catch become microamps,
+  while near the edge the path adds little loop gain. The up current passes a G-gated copy of
+  800 times the drive replica (40 pass-length units), so it fades as the pass turns off, and G
+  stops above its light-load level instead of winding up to VIN.
+- At rest the up catch carries twice the mirror current times exp(-DRV/nUt), about 2 nA at ff,
+  70 C and 1 uA, inside its dead zone. The up output's own leakage flows into G, where the driver
+  takes it up, so no standing current of the paths pulls on G.
+- The start-up node holds the up path on until the bias runs, so VIN ramps with the pass array
+  off.
 
-Under mismatch at fast the trip sits 34 mV above the light-load VOUT with about 9.5 mV sigma
-(11 samples of a scratch DC deck on the schematic, not kept), so in some samples the comparator released with VOUT still above 0.945 V. Below the trip only
-the replica's few nA lifted G against Cc, and VOUT fell at about 40 mV/ms. A latch set with the
-comparator now keeps 20 to 30 nA from the bias flowing into G below the trip (10 to 15 nA at
-slow, 30 to 45 nA at fast, from the same scratch operating points), and clears once the driver carries about 30 nA, that is once the
-loop has VOUT back at its light-load level. Over 30 samples at fast the sign-off run gives 154
-to 176 mV of overshoot and 17.9 to 44.5 us of re-entry (extracted core).
+The step bench's 1 to 200 uA point is the wake-up of the node's controller. The down path
+engages once DRV reaches the top of its range, about 0.5 us into the edge at fast, and the cap
+keeps it from ringing hard against Rz and the pass array at the heavy end. VOUT still rings for
+about 8 us at typ and fast after the dip (datasheet, Wake-up and release), inside the window. The 200 to 1 uA point is
+the release. The up path engages within a few mV of the pair's balance and cuts the overshoot.
+After it G stops 110 to 140 mV above its light-load level, so when VOUT falls back to its level
+the driver catches it about 25 mV low and pulls G past that level, and VOUT rebounds about
+30 mV above its own level before the up path, near its edge, lifts G again. A sample whose
+light-load VOUT sits about 10 mV high leaves the window again during that rebound, which is
+the open case of row ``reentry_mc``.
 
-We tried two other pull-ups first. A fixed pull-up to VIN gated by the same kind of trip drove
-G to VIN, left the driver a 20 us slew back, and the loop fell into a relaxation cycle at no
-load (VOUT 0.86 to 0.99 V, about 180 us period). A pull-up proportional to the replica current
-without a comparator never oscillated but faded too early, so VOUT stayed near 1.07 V for
-500 us after a release.
-
-The same pull-up holds G at VIN while the start-up node is high, so VIN can ramp with the pass
-array off.
+With a path held on, the loop is weaker than idle (loopforce bench, own row ``pm_active``). At
+10 uA it keeps its margin either way. At 1 uA the idle loop already crosses at about 7 kHz,
+near the 6 to 13 kHz output pole, and a conducting path adds about ten times the idle gate
+path's transconductance. At 200 uA the up path's expanded gain meets Rz and the pass array's
+5 mS. The row stays open with its figures (Results). The transient rows pass through these
+states in large signal and settle in every sample of the sign-off run.
 
 Results
 -------
@@ -225,89 +243,113 @@ Results
      - fast
      - Bench
    * - VOUT at 1.2 V, 100 uA
-     - 0.9037 V
+     - 0.9036 V
      -
      -
      - typ
    * - VOUT over VIN 1.0 to 1.5 V, 1 to 200 uA
-     - 0.9014 to 0.9087 V
-     - 0.9000 to 0.9072 V
-     - 0.9094 to 0.9164 V
+     - 0.8974 to 0.9090 V
+     - 0.8968 to 0.9074 V
+     - 0.8970 to 0.9170 V
      - reg
    * - Phase margin at 1 uA
-     - 53.8 deg
-     - 49.4 deg
-     - 68.8 deg
+     - 54.1 deg
+     - 48.3 deg
+     - 49.0 deg
      - loop
    * - Phase margin at 200 uA
-     - 86.6 deg
-     - 59.8 deg
-     - 85.5 deg
+     - 80.2 deg
+     - 72.0 deg
+     - 129.6 deg
      - loop
+   * - Phase margin with a path held on, 1 / 10 / 200 uA
+     - 21.0 / 76.9 / -51.0 deg
+     - 25.3 / 87.7 / 9.5 deg
+     - 17.7 / 70.2 / -36.7 deg
+     - loopforce
    * - Undershoot, 10 to 100 uA
-     - 115.2 mV
-     - 107.6 mV
-     - 128.8 mV
+     - 77.2 mV
+     - 77.7 mV
+     - 84.2 mV
      - step
-   * - Overshoot and re-entry after a release
-     - 175.4 mV, 29.0 us
-     - 99.4 mV, 23.5 us
-     - 163.4 mV, 21.9 us
+   * - Wake-up dip, 1 to 200 uA
+     - 151.8 mV
+     - 166.8 mV
+     - 170.5 mV
      - step
    * - The same, worst of 30 mismatch samples
+     - 173.7 mV
+     - 189.2 mV
+     - 193.8 mV
+     - step
+   * - Overshoot and re-entry after a release
+     - 114.5 mV, 30.6 us
+     - 100.4 mV, 27.5 us
+     - 119.1 mV, 31.9 us
+     - step
+   * - The same, worst of 30 mismatch samples
+     - 125.7 mV, 35.5 us
+     - 109.9 mV, 28.6 us
+     - 128.4 mV, 79.4 us
+     - step
+   * - VIN - NW back within 5 mV after the 200 to 1 uA release
      -
+     - 69.3 us
      -
-     - 176.5 mV, 44.5 us
      - step
    * - VOUT 400 us after a 100 us VIN ramp
-     - 0.9082 V
-     - 0.9064 V
-     - 0.9269 V
+     - 0.9086 V
+     - 0.9069 V
+     - 0.9170 V
      - startup
    * - VOUT after a 100 ms VIN ramp
-     - 0.9083 V
-     - 0.9067 V
-     - 0.9164 V
+     - 0.9086 V
+     - 0.9069 V
+     - 0.9170 V
      - startslow
    * - Quiescent current, 1.2 V, no load
-     - 0.881 uA
+     - 1.099 uA
      -
      -
      - iq
    * - Ground current, 70 C, 1.0 V, 200 uA
-     - 3.01 uA
-     - 2.79 uA
-     - 3.30 uA
+     - 2.90 uA
+     - 2.72 uA
+     - 3.32 uA
      - ignd
    * - PSRR at 1 kHz, 100 uA
-     - 47.8 dB
-     - 25.1 dB
-     - 45.7 dB
+     - 45.5 dB
+     - 21.7 dB
+     - 42.3 dB
      - psrr
-   * - VOUT over 30 mismatch samples, ss, 0 C, 1.0 V, 200 uA
+   * - Mean less 3 sigma of VOUT, 30 samples, ss, 0 C, 1.0 V, 200 uA
      -
-     - 0.8907 to 0.9126 V, mean 0.8999 V, sigma 5.0 mV, mean - 3 sigma 0.8848 V
+     - 0.8804 V
      -
      - mc
    * - Drive available at that point
      -
-     - 792 uA, 749 to 843 uA over the samples
+     - 990 uA
      -
      - mc
    * - Array junction current past the drive limit, 1.0 V, 70 C
-     - 0.178 uA
-     - 0.200 uA
-     - 0.144 uA
+     - 14.0 nA
+     - 21.8 nA
+     - 6.6 nA
      - well
 
-The PSRR at the slow corner misses the 30 dB stretch limit. At ss, 1.0 V and 100 uA the gate
-sits near its floor and the loop gain at 1 kHz is low.
+Every sample of the step bench settles at every point in the 90 mismatch runs. One sample at
+fast re-enters the window at 79.4 us after the 200 to 1 uA release (section Gate paths), and the
+loop with a path held on misses its own row at 1 and 200 uA. Both are listed open. The PSRR at
+the slow corner misses the 30 dB stretch limit. At ss, 1.0 V and 100 uA the gate sits near its
+floor and the loop gain at 1 kHz is low. The quiescent current rose from 0.88 to 1.10 uA with
+the 1 uA base tail.
 
 Poles at typical
 ----------------
 
-This table and the next are from the first cut (schematic, before the resistor change, the
-release hold and the change of Rz from 29 to 40 kOhm) and were not rerun. The crossover is from the loop bench. The output and gate poles use the operating point of
+This table is from the first cut (schematic, before the resistor change, the gate paths and
+the change of Rz from 29 to 40 kOhm) and was not rerun. The crossover is from the loop bench. The output and gate poles use the operating point of
 the pass array and replica (``gm``, ``gds``) with CL = 300 pF and Cc = 40 pF. The DRV, FB and
 NW poles use the node conductance at the operating point and the node capacitance read from
 a 100 MHz AC run with the loop opened at FB (45 fF, 0.76 pF and 7.8 pF).
@@ -499,13 +541,15 @@ Layout
 ``layout/bunlo_core.tcl`` draws the core in Magic from the kit's device generators, with its
 wiring painted by the script, and ``make layout`` writes ``build/layout/bunlo_core.gds``. The
 14 pass units and four dummies (gate, source and drain on NW) form two rows of nine in the NW
-well, sharing guard rings and one gate bar in the middle. The G-gated well pull-down sits in
-the same well. The clamp's junction replica is a pass unit in its own well (NA) beside the
-array. The drive replica, sense copy, pull-up, clamp feed and pull-down mirror share a VIN well
-below it, with the NMOS row of the well generator and clamp on the substrate below that. The
-eight well-threshold resistor units stand in a column at the left and the four 30 by 30 um
-well MIM plates in a column at the right. The substrate is tapped by a ring around the NW well
-and by the NMOS sources' rings.
+well, sharing guard rings and one gate bar in the middle, and the well holds nothing else. The
+clamp's junction replica is a pass unit in its own well (NA) beside the array. The drive
+replica, the sense copy, the floor detector's 40-unit replica copy over it, the detector's
+diode and mirror, the well pull-down mirror and the floor switch share a VIN well below. The
+NMOS row of the well generator, floor detector, steering pair and clamp sink sits on the
+substrate below that. The 22 resistor units (12 of the pull-up, 8 of the well threshold and the
+detector's 2) stand in one row of shared rings at the left, and the four 30 by 30 um well MIM
+plates in a column at the right. The substrate is tapped by a ring around the NW well and by the
+NMOS sources' rings.
 
 .. list-table:: Drawn core (signoff run signoff/bunlo_core.toml, extracted)
    :header-rows: 1
@@ -513,31 +557,22 @@ and by the NMOS sources' rings.
    * - Figure
      - Value
    * - Size
-     - 73.6 by 173.2 um, 12 736 um2
-   * - Wiring capacitance, total
-     - 784 fF
-   * - G
-     - 40.6 fF (16.1 fF to VIN)
-   * - NW
-     - 459 fF (348 fF to VIN, beside the 7.2 pF MIM)
-   * - VOUT
-     - 60.8 fF (37.9 fF to VIN)
+     - 91.3 by 208.6 um, 19 039 um2
+   * - Devices and nets (LVS)
+     - 91 and 77
    * - Ground current, 70 C, 1.0 V, 200 uA
-     - 3.01, 2.79, 3.30 uA at typ, slow, fast
+     - 2.90, 2.72, 3.32 uA at typ, slow, fast
 
 DRC is clean in KLayout's deck and in Magic's full rules, and LVS matches. The height is set by
-the resistor column, and there is unused area beside it. No density fill is drawn and antenna
-rules are not run.
+the two 203 um floor-detector resistors, and there is unused area beside the resistor row. No
+density fill is drawn and antenna rules are not run.
 
 Open points
 -----------
 
-- The clamp lets NW pass the replica reference by up to 19.9 mV when hot (own row well_clamp).
-- The release cycle or slow settling under mismatch at typ (3 of 30), slow (6 of 30) and the
-  crossings, and re-entry up to 67.6 us at ff, 70 C with high passives. Its cause is in the
-  well generator (see the design failures, section Release cycle under mismatch at typ and
-  slow).
-- The loop at ss, 0 C with low passives has 45.2 deg at 200 uA, just over its limit, and the
-  gain margin at ff, 0 C, 1.5 V and 200 uA is 9.8 dB.
-- The slow corner's phase margin at 1 uA is 49.4 deg, under the 55 deg aim.
-- PSRR at the slow corner is 25.1 dB, under the 30 dB stretch limit.
+- One of 30 mismatch samples at fast re-enters the window 79.4 us after the 200 to 1 uA release,
+  during the rebound after the catch (own row reentry_mc, section Gate paths).
+- With a gate path held on the loop keeps 45 deg at 10 uA only (own row pm_active).
+- The wake-up dip under mismatch reaches 193.8 mV at fast, 6 mV inside its limit.
+- The slow corner's phase margin at 1 uA is 48.3 deg, under the 55 deg aim.
+- PSRR at the slow corner is 21.7 dB, under the 30 dB stretch limit.

@@ -11,6 +11,10 @@ The forward-biased source junction lowers the pass threshold through body effect
 diode-replica clamp keeps that forward bias below junction turn-on at every temperature. At
 light load NW returns to VIN and the junction draws nothing.
 
+At light load every current that moves the gate scales with the load, so two class-B gate paths,
+driven from the error amplifier's own pair, move the gate on a wake-up load step or a release and
+carry nothing at rest.
+
 A 1.8 V test domain, powered only by a tester, holds a 4-bit load sink, a window comparator and
 a SystemVerilog self-test controller that steps the sink through its codes and reports PASS.
 
@@ -39,8 +43,8 @@ a SystemVerilog self-test controller that steps the sink through its codes and r
 
 | Block | File | Content |
 |---|---|---|
-| bunlo_core | circuits/bunlo_core.sp, layout/bunlo_core.tcl | pass array, drive replica and sense copy, well-bias generator, diode-replica clamp; drawn |
-| bunlo_ota | circuits/bunlo_ota.sp | lvt-input 5T OTA, bias with start-up, gate driver, Miller capacitor, transient booster, release path with hold |
+| bunlo_core | circuits/bunlo_core.sp, layout/bunlo_core.tcl | pass array, drive replica and sense copy, well-bias generator with resistive pull-up and floor detector, diode-replica clamp with steering pair; drawn |
+| bunlo_ota | circuits/bunlo_ota.sp | lvt-input 5T OTA, bias with start-up, gate driver, Miller capacitor, class-B down and up gate paths |
 | bunlo_divider | circuits/bunlo_divider.sp | 3:1 res_xhigh_po divider with dummies and a feed-forward MIM |
 | bunlo_sink | circuits/bunlo_sink.sp | binary nfet load sink, unit current from REF |
 | bunlo_window | circuits/bunlo_window.sp | two continuous-time comparators with hysteresis |
@@ -49,10 +53,13 @@ a SystemVerilog self-test controller that steps the sink through its codes and r
 | model | model/bunlo_ldo.va, bunlo/model.py | Verilog-A macromodel and its fit from block runs (`model` bench) |
 | controller bench and flow | benches/rtl, benches/reset, flow/ | cocotb bench, reset test and OpenROAD flow script (`rtl`, `reset` and `flow` benches) |
 
-The drawn core, 73.6 by 173.2 um (12 736 um2 in `signoff run signoff/bunlo_core.toml`), with the pass array and its NW well in the
-middle, the clamp replica at its left, the drive replica's VIN well and the NMOS row below, the
-well-threshold resistors at the left and the well MIM at the right. The picture is made from
-the GDS by `layout/plot.py` (`make layout`, then `$PYTHON_EXE layout/plot.py`).
+The drawn core is 91.3 by 208.6 um (19 039 um2 in `signoff run signoff/bunlo_core.toml`). The
+22 resistor units (well pull-up, well threshold and floor detector) stand in a column at the left
+and the four well MIM plates at the right. Between them sit the pass array in its NW well with
+the clamp's replica beside it, the VIN well with the drive replica, the sense copy and the floor
+detector's replica copy, and below them the NMOS row of the well generator, floor detector and
+steering pair. The picture is made from the GDS by `layout/plot.py` (`make layout`, then
+`$PYTHON_EXE layout/plot.py`).
 
 ![bunlo_core layout](doc/bunlo_core.png)
 
@@ -68,47 +75,53 @@ the same run, with every row and its plots, into [doc/datasheet.rst](doc/datashe
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| VOUT at 1.2 V, 100 uA | 0.855 to 0.945 V | 0.9037 V | | | met |
-| Lowest VOUT, VIN 1.0 to 1.5 V, 1 to 200 uA | at least 0.855 V | 0.9014 V | 0.9000 V | 0.9094 V | met |
-| Highest VOUT, same sweep | at most 0.945 V | 0.9087 V | 0.9072 V | 0.9164 V | met |
-| Mean less 3 sigma of VOUT, 30 samples, 1.0 V, 200 uA | at least 0.85 V | | 0.8848 V | | met, extracted core |
-| Quiescent current, 1.2 V, no load | at most 2.5 uA | 0.881 uA | | | met |
-| Ground current, 70 C, 1.0 V, 200 uA | at most 5 uA | 3.01 uA | 2.79 uA | 3.30 uA | met, extracted core (also in `signoff/bunlo_core.toml`) |
-| Undershoot, 10 to 100 uA in 1 us | at most 200 mV | 115 mV | 108 mV | 129 mV | met |
-| Phase margin at 1 uA | at least 45 deg | 53.8 deg | 49.4 deg | 68.8 deg | met |
-| Phase margin at 200 uA | at least 45 deg | 86.6 deg | 59.8 deg | 85.5 deg | met |
-| VOUT at 400 us, VIN ramped from 0 in 100 us | 0.855 to 0.945 V | 0.9082 V | 0.9064 V | 0.9269 V | met |
+| VOUT at 1.2 V, 100 uA | 0.855 to 0.945 V | 0.9036 V | | | met |
+| Lowest VOUT, VIN 1.0 to 1.5 V, 1 to 200 uA | at least 0.855 V | 0.8974 V | 0.8968 V | 0.8970 V | met |
+| Highest VOUT, same sweep | at most 0.945 V | 0.9090 V | 0.9074 V | 0.9170 V | met |
+| Mean less 3 sigma of VOUT, 30 samples, 1.0 V, 200 uA | at least 0.85 V | | 0.8804 V | | met, extracted core |
+| Quiescent current, 1.2 V, no load | at most 2.5 uA | 1.099 uA | | | met |
+| Ground current, 70 C, 1.0 V, 200 uA | at most 5 uA | 2.90 uA | 2.72 uA | 3.32 uA | met, extracted core (also in `signoff/bunlo_core.toml`) |
+| Undershoot, 10 to 100 uA in 1 us | at most 200 mV | 77 mV | 78 mV | 84 mV | met |
+| Phase margin at 1 uA | at least 45 deg | 54.1 deg | 48.3 deg | 49.0 deg | met |
+| Phase margin at 200 uA | at least 45 deg | 80.2 deg | 72.0 deg | 129.6 deg | met |
+| VOUT at 400 us, VIN ramped from 0 in 100 us | 0.855 to 0.945 V | 0.9086 V | 0.9069 V | 0.9170 V | met |
 | Self-test PASS | 1 | 1 | 1 | 1 | met |
 | Clocks from TM to PASS | at most 100 | 87 | 87 | 87 | met |
-| PSRR at 1 kHz, 100 uA (stretch) | at least 30 dB | 47.8 dB | 25.1 dB | 45.7 dB | missed at slow |
-| Model against transistors on undershoot | at most 20 % | 2.5 % | 4.7 % | 0.3 % | met (model) |
+| PSRR at 1 kHz, 100 uA (stretch) | at least 30 dB | 45.5 dB | 21.7 dB | 42.3 dB | missed at slow |
+| Model against transistors on undershoot | at most 20 % | 1.0 % | 4.9 % | 5.5 % | met (model) |
 | Failed checks of the controller bench | 0 | 0 of 42 tests | | | met (RTL) |
 | Unknown controller outputs after reset | 0 | 0 | | | met (RTL) |
 | Routing violations of the controller | 0 | 0 | | | met (routed) |
 | Worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 7997 ns, 0.102 ns | | | met (routed) |
 
-Our own rows, from the same run:
+Our own rows, from the same run (mismatch rows: 30 samples at each corner, worst sample shown):
 
-| Row | Limit | typ | slow | fast |
-|---|---|---|---|---|
-| Overshoot after 100 to 10 and 200 to 1 uA releases | at most 200 mV | 175 mV | 99 mV | 163 mV |
-| The same, worst of 30 mismatch samples | at most 200 mV | | | 176 mV |
-| Time to re-enter the window after those releases | at most 50 us | 29.0 us | 23.5 us | 21.9 us |
-| The same, worst of 30 mismatch samples | at most 50 us | | | 44.5 us |
-| VOUT after a 100 ms VIN ramp from the zero-current state | 0.855 to 0.945 V | 0.9083 V | 0.9067 V | 0.9164 V |
-| Drive available at 1.0 V, 200 uA point | at least 400 uA | | 792 uA | |
-| Load-sink current at code 15 | 150 (slow) to 250 (fast) uA | | 169.4 uA | 219.6 uA |
-| Sink follower phase margin | at least 45 deg | 77.5 deg | 80.6 deg | 77.3 deg |
-| Sink follower settling after VTEST powers up | at most 20 us | 8.0 us | 9.4 us | 8.7 us |
-| Forward bias at 1 to 100 uA, VIN 1.0 V, 0 and 70 C | at most 5 mV | 0.04 mV | 0.04 mV | 0.05 mV |
-| Array junction current to 2 mA, VIN 1.0 V, 0 and 70 C | at most 0.3 uA | 0.178 uA | 0.200 uA | 0.144 uA |
-| NW past the clamp reference, same sweep | at most 0 mV | 11.2 mV | 19.9 mV | 3.8 mV |
+| Row | Limit | typ | slow | fast | Status |
+|---|---|---|---|---|---|
+| Undershoot on the 1 to 200 uA wake-up step in 1 us | at most 200 mV | 152 mV | 167 mV | 170 mV | met |
+| The same, 30 mismatch samples | at most 200 mV | 174 mV | 189 mV | 194 mV | met |
+| Overshoot after 100 to 10 and 200 to 1 uA releases | at most 200 mV | 114 mV | 100 mV | 119 mV | met |
+| The same, 30 mismatch samples | at most 200 mV | 126 mV | 110 mV | 128 mV | met |
+| Time to re-enter the window after those releases | at most 50 us | 30.6 us | 27.5 us | 31.9 us | met |
+| The same, 30 mismatch samples | at most 50 us | 35.5 us | 28.6 us | 79.4 us | missed at fast, 1 of 30 |
+| Time for VIN - NW to come within 5 mV after the 200 to 1 uA release | at most 100 us | | 69.3 us | | met |
+| Phase margin with a gate path held on, 1, 10 and 200 uA | at least 45 deg | -51.0 deg | 9.5 deg | -36.7 deg | missed at 1 and 200 uA |
+| VOUT after a 100 ms VIN ramp from the zero-current state | 0.855 to 0.945 V | 0.9086 V | 0.9069 V | 0.9170 V | met |
+| Drive available at 1.0 V, 200 uA point | at least 400 uA | | 990 uA | | met |
+| Load-sink current at code 15 | 150 (slow) to 250 (fast) uA | | 169.4 uA | 219.6 uA | met |
+| Sink follower phase margin | at least 45 deg | 77.5 deg | 80.6 deg | 77.3 deg | met |
+| Sink follower settling after VTEST powers up | at most 20 us | 8.0 us | 9.4 us | 8.7 us | met |
+| Forward bias at 1 to 100 uA, VIN 1.0 V, 0 and 70 C | at most 5 mV | 0.05 mV | 1.51 mV | 0.05 mV | met |
+| Array junction current to 2 mA, VIN 1.0 V, 0 and 70 C | at most 0.3 uA | 0.014 uA | 0.022 uA | 0.007 uA | met |
+| NW past the clamp reference, same sweep | at most 0 mV | -105 mV | -78 mV | -145 mV | met |
 
-The last row is missed and listed in `signoff/pending`. `signoff run signoff/bunlo_core.toml`
-ends SIGNOFF PASS: zero DRC errors, an LVS match, and its ground-current row met on the
-extracted core. The routed controller takes 2477 um2 of core area with 128 cells (flow bench).
-The crossings of process, supply and temperature, the well table and the pole table are in the
-regulator design notes.
+The two missed own rows are listed in `signoff/pending` with their reasons, and so is the PSRR
+stretch row. With a gate path held on by a DC current, the loop keeps 70 to 99 deg at 10 uA
+but not at 1 and 200 uA (see the regulator notes, section Gate paths). `signoff run
+signoff/bunlo_core.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match, its ground-current
+row met on the extracted core, and the layout fault caught. The routed controller takes
+2477 um2 of core area with 128 cells (flow bench). The crossings of process, supply and
+temperature, the well table and the pole table are in the regulator design notes.
 
 ## Use
 
@@ -134,7 +147,8 @@ install the Python packages.
 | `make flow` | the controller through the stock OpenROAD flow (sky130hd), 100 kHz, slow and fast Liberty |
 | `make datasheet` | doc/datasheet.rst and its plots from the last sign-off runs of both configurations |
 
-`.ci/run` installs what CI needs and runs `make test`.
+`.ci/run` installs what CI needs, runs `make typ` on its clean checkout, where the core is not
+drawn yet, and then runs `make test`.
 
 Benches are plain ngspice decks in `benches/`, one for each row group of the specification. Each
 writes its waveforms, its operating-point listing and a `POINT` line for each run, and
@@ -147,5 +161,9 @@ fails.
 The whole specification is built: every block at transistor level, with `bunlo_core` drawn,
 checked and extracted and every regulator bench simulating the extracted core, the Verilog-A
 model fitted at each corner, the controller's bench, reset test and flow, four planted faults
-and the datasheet. `signoff run signoff/bunlo.toml` ends SIGNOFF OPEN because the own row
-`well_clamp` is missed. `signoff/pending` lists it with every other case that is not met.
+and the datasheet. The gate drive and the well generator hold no state: two class-B gate paths
+take the wake-up and the release, and the well has a resistive pull-up, a floor-gated pull-down
+and a steering clamp. `signoff run signoff/bunlo.toml` ends SIGNOFF OPEN because two own rows
+are missed: one of 30 mismatch samples at fast re-enters the window late after the release
+(`reentry_mc`), and the loop has too little margin with a gate path held on at 1 and 200 uA
+(`pm_active`). `signoff/pending` lists them, with the PSRR stretch row.
