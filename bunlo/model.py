@@ -306,63 +306,51 @@ def fit_up_catch(drv, drain, current, vt):
     return {"up_catch_ratio": x[0], "up_catch_n": x[1]}, rms
 
 
+# each gate path curve: its parameters with start, lower and upper bounds, the current above which
+# points count, and the floor of the log residual; a start of None is the largest current seen
+PATH_FITS = {
+    "down path diode": ({"down_zone": (6e-9, 1e-11, 1e-6), "down_diode_is": (1e-7, 1e-12, 1e-2),
+                         "down_diode_vth": (0.4, -0.2, 1.2), "down_diode_n": (1.4, 1.0, 3.0)}, 1e-7, 1e-10),
+    "down path": ({"down_gain": (12.0, 0.5, 100.0), "down_cap": (None, 1e-8, 1e-4), "down_sharp": (4.0, 1.0, 20.0),
+                   "down_r": (3e4, 1e2, 1e7)}, 1e-7, 1e-8),
+    "up path diode": ({"up_zone": (6e-9, 1e-11, 1e-6), "up_diode_a": (1e-8, 1e-12, 1e-4),
+                       "up_diode_v": (0.4, -0.5, 1.5), "up_diode_n": (1.4, 1.0, 3.0)}, 3e-8, 1e-10),
+    "up path": ({"up_source_is": (1e-6, 1e-12, 1e-2), "up_source_vth": (0.4, -0.2, 1.2),
+                 "up_source_n": (1.4, 1.0, 3.0), "up_sharp": (4.0, 1.0, 8.0)}, 1e-7, 1e-8),
+}
+
+
+def fit_path(what, predict, current):
+    """Fit the parameters of one gate path curve, predict(params), to the current it passes."""
+    bounds, least, floor = PATH_FITS[what]
+    if np.count_nonzero(current > least) < 5:
+        raise ModelError(f"{what}: no current to fit")
+    names = list(bounds)
+    start = [np.max(current) if bounds[name][0] is None else bounds[name][0] for name in names]
+    lower, upper = [bounds[name][1] for name in names], [bounds[name][2] for name in names]
+    x, rms = fit(lambda x: log_residual(predict(dict(zip(names, x))), current, floor), start, lower, upper, what)
+    check_fit(what, rms, 0.2)
+    return dict(zip(names, x)), rms
+
+
 def fit_down_load(pd, current, vt):
     """Dead-zone source and diode at PD from the catch current that they take."""
-    names = ["down_zone", "down_diode_is", "down_diode_vth", "down_diode_n"]
-    if np.count_nonzero(current > 1e-7) < 5:
-        raise ModelError("down path diode: no current to fit")
-
-    def residual(x):
-        return log_residual(down_load(pd, dict(zip(names, x)), vt), current, 1e-10)
-
-    x, rms = fit(residual, [6e-9, 1e-7, 0.4, 1.4], [1e-11, 1e-12, -0.2, 1.0], [1e-6, 1e-2, 1.2, 3.0],
-                 "down path diode")
-    check_fit("down path diode", rms, 0.2)
-    return dict(zip(names, x)), rms
+    return fit_path("down path diode", lambda p: down_load(pd, p, vt), current)
 
 
 def fit_down_output(pd, g, current, diode, vt):
     """Mirror gain, cap and the limit near the G floor of the down path, from PD and G."""
-    names = ["down_gain", "down_cap", "down_sharp", "down_r"]
-    if np.count_nonzero(current > 1e-7) < 5:
-        raise ModelError("down path: no current to fit")
-
-    def residual(x):
-        return log_residual(down_current(pd, g, dict(diode, **dict(zip(names, x))), vt), current, 1e-8)
-
-    x, rms = fit(residual, [12.0, np.max(current), 4.0, 3e4], [0.5, 1e-8, 1.0, 1e2], [100.0, 1e-4, 20.0, 1e7],
-                 "down path")
-    check_fit("down path", rms, 0.2)
-    return dict(zip(names, x)), rms
+    return fit_path("down path", lambda p: down_current(pd, g, dict(diode, **p), vt), current)
 
 
 def fit_up_load(drop, current, vt):
     """Dead-zone source and degenerated diode at PU from the catch current that they feed."""
-    names = ["up_zone", "up_diode_a", "up_diode_v", "up_diode_n"]
-    if np.count_nonzero(current > 3e-8) < 5:
-        raise ModelError("up path diode: no current to fit")
-
-    def residual(x):
-        return log_residual(up_load(drop, dict(zip(names, x)), vt), current, 1e-10)
-
-    x, rms = fit(residual, [6e-9, 1e-8, 0.4, 1.4], [1e-11, 1e-12, -0.5, 1.0], [1e-6, 1e-4, 1.5, 3.0],
-                 "up path diode")
-    check_fit("up path diode", rms, 0.2)
-    return dict(zip(names, x)), rms
+    return fit_path("up path diode", lambda p: up_load(drop, p, vt), current)
 
 
 def fit_up_output(drop, vsg, current, copy, vt):
     """The up path's output device and the sharpness of its cap, the G-gated copy known."""
-    names = ["up_source_is", "up_source_vth", "up_source_n", "up_sharp"]
-    if np.count_nonzero(current > 1e-7) < 5:
-        raise ModelError("up path: no current to fit")
-
-    def residual(x):
-        return log_residual(up_current(drop, vsg, dict(copy, **dict(zip(names, x))), vt), current, 1e-8)
-
-    x, rms = fit(residual, [1e-6, 0.4, 1.4, 4.0], [1e-12, -0.2, 1.0, 1.0], [1e-2, 1.2, 3.0, 8.0], "up path")
-    check_fit("up path", rms, 0.2)
-    return dict(zip(names, x)), rms
+    return fit_path("up path", lambda p: up_current(drop, vsg, dict(copy, **p), vt), current)
 
 
 def fit_well(drv, drop, down, vt, start):

@@ -117,31 +117,40 @@ def test_up_catch_fit_recovers_ratio_and_slope():
     assert found["up_catch_n"] == pytest.approx(1.2, rel=0.01)
 
 
-def test_down_path_fits_recover_diode_and_mirror():
-    pd = np.linspace(0.0, 0.6, 49)
-    found, rms = model.fit_down_load(pd, model.down_load(pd, DOWN, VT), VT)
-    assert rms < 0.01
-    assert found["down_zone"] == pytest.approx(5.6e-9, rel=0.05)
-    assert found["down_diode_vth"] == pytest.approx(0.57, abs=0.01)
-
-    pd, g = (axis.ravel() for axis in np.meshgrid(np.linspace(0.3, 0.6, 13), [0.02, 0.05, 0.1, 0.4, 0.8]))
-    found, rms = model.fit_down_output(pd, g, model.down_current(pd, g, DOWN, VT), DOWN, VT)
-    assert rms < 0.01
-    assert found["down_gain"] == pytest.approx(12.5, rel=0.05)
-    assert found["down_r"] == pytest.approx(16e3, rel=0.05)
+def down_grid():
+    return (axis.ravel() for axis in np.meshgrid(np.linspace(0.3, 0.6, 13), [0.02, 0.05, 0.1, 0.4, 0.8]))
 
 
-def test_up_path_fits_recover_diode_and_output():
-    drop = np.linspace(0.0, 0.9, 37)
-    found, rms = model.fit_up_load(drop, model.up_load(drop, UP, VT), VT)
-    assert rms < 0.01
-    assert found["up_zone"] == pytest.approx(4.6e-9, rel=0.05)
-    assert found["up_diode_v"] == pytest.approx(0.3, abs=0.01)
+def up_grid():
+    return (axis.ravel() for axis in np.meshgrid(np.linspace(0.2, 0.8, 25), [0.6, 0.8]))
 
-    drop, vsg = (axis.ravel() for axis in np.meshgrid(np.linspace(0.2, 0.8, 25), [0.6, 0.8]))
-    found, rms = model.fit_up_output(drop, vsg, model.up_current(drop, vsg, UP, VT), UP, VT)
+
+def fit_down_output(pd, g):
+    return model.fit_down_output(pd, g, model.down_current(pd, g, DOWN, VT), DOWN, VT)
+
+
+def fit_up_output(drop, vsg):
+    return model.fit_up_output(drop, vsg, model.up_current(drop, vsg, UP, VT), UP, VT)
+
+
+# each gate path fit on its own curve: the fit, and the values it must give back with their tolerance
+PATH_FITS = {
+    "down diode": (lambda pd=np.linspace(0.0, 0.6, 49): model.fit_down_load(pd, model.down_load(pd, DOWN, VT), VT),
+                   {"down_zone": pytest.approx(5.6e-9, rel=0.05), "down_diode_vth": pytest.approx(0.57, abs=0.01)}),
+    "down mirror": (lambda: fit_down_output(*down_grid()),
+                    {"down_gain": pytest.approx(12.5, rel=0.05), "down_r": pytest.approx(16e3, rel=0.05)}),
+    "up diode": (lambda drop=np.linspace(0.0, 0.9, 37): model.fit_up_load(drop, model.up_load(drop, UP, VT), VT),
+                 {"up_zone": pytest.approx(4.6e-9, rel=0.05), "up_diode_v": pytest.approx(0.3, abs=0.01)}),
+    "up output": (lambda: fit_up_output(*up_grid()), {"up_source_vth": pytest.approx(0.39, abs=0.01)}),
+}
+
+
+@pytest.mark.parametrize("name", PATH_FITS)
+def test_gate_path_fits_recover_their_parameters(name):
+    run, expected = PATH_FITS[name]
+    found, rms = run()
     assert rms < 0.01
-    assert found["up_source_vth"] == pytest.approx(0.39, abs=0.01)
+    assert {key: found[key] for key in expected} == expected
 
 
 @pytest.mark.parametrize("fit", [
