@@ -282,6 +282,16 @@ def well_return(run, point, wave):
     return settling
 
 
+def wake_level(run, k):
+    """VOUT's mean over the settled window of point k.
+
+    The mean is read whether or not the point has settled, so an output that stays low while it
+    oscillates shows its level. The point's settle check fails its other figures.
+    """
+    point, wave = run.tran(k, STEP_KEYS, settle=False)
+    return measure.time_mean(wave.scale, wave["v(vout)"], point.keys["tsettle"], point.keys["tstop"])
+
+
 def step(run):
     responses = [run.attempt(step_response, k) or {} for k in range(STEP_POINTS)]
     releases = [responses[k] for k in RELEASE_POINTS]
@@ -289,6 +299,7 @@ def step(run):
             "overshoot_mv": worst([figure(response.get("overshoot"), 1e3) for response in releases]),
             "reentry_us": worst([figure(response.get("reentry"), 1e6) for response in releases]),
             "wakeup_mv": figure(responses[WAKEUP_POINT].get("undershoot"), 1e3),
+            "wake_vout_v": figure(run.attempt(wake_level, WAKEUP_POINT)),
             "well_return_us": figure(responses[WELL_RETURN_POINT].get("well_return"), 1e6)}
 
 

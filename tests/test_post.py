@@ -356,11 +356,14 @@ def reentry_us(peak):
 WELL_RETURN_US = 25.0
 
 STEP_FIGURES = {"undershoot_mv": 150.0, "overshoot_mv": 90.0, "reentry_us": reentry_us(0.99), "wakeup_mv": 280.0,
-                "well_return_us": WELL_RETURN_US}
+                "wake_vout_v": 0.9, "well_return_us": WELL_RETURN_US}
 
 
-def assert_step_figures(figures, failed=()):
+def assert_step_figures(figures, failed=(), read_apart=()):
+    """Every figure as in STEP_FIGURES, those in failed nan, those in read_apart left to the caller."""
     for name, value in STEP_FIGURES.items():
+        if name in read_apart:
+            continue
         if name in failed:
             assert np.isnan(figures[name]), name
         else:
@@ -381,6 +384,37 @@ def test_step_wakeup_and_well_return_from_their_own_points(tmp_path, capsys):
     assert code == 0
     assert figures["wakeup_mv"] == pytest.approx(280.0, abs=1e-3)
     assert figures["well_return_us"] == pytest.approx(WELL_RETURN_US, abs=1e-3)
+
+
+def wake_wave(final, swing=0.0, frequency=2e6):
+    """Point 3 dipping 280 mV and coming back to final, with a sine of swing peak to peak from 10 us on."""
+    time = np.union1d(np.linspace(0.0, STEP["tstop"], 20001), [STEP["tstep"], STEP["tstep"] + 1e-6])
+    vout = np.interp(time, [0.0, STEP["tstep"], STEP["tstep"] + 1e-6, STEP["tstep"] + 5e-6, STEP["tstop"]],
+                     [0.9, 0.9, 0.62, final, final])
+    ringing = time > STEP["tstep"] + 1e-5
+    vout[ringing] += swing / 2 * np.sin(2 * np.pi * frequency * (time[ringing] - STEP["tstep"]))
+    return time, {"v(vout)": vout, "v(vin)": np.full(time.size, 1.2)}
+
+
+def test_step_wake_level_from_its_own_point(tmp_path, capsys):
+    # every other point, and point 3 before its edge, sit at 0.9 V
+    folder = step_folder(tmp_path)
+    write_wave(folder / "step_3.dat", "time", *wake_wave(0.91))
+    code, figures, _ = figures_of("step", folder, capsys)
+    assert code == 0
+    assert figures["wake_vout_v"] == pytest.approx(0.91, abs=1e-5)
+    assert figures["wakeup_mv"] == pytest.approx(280.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("final", [0.80, 0.95])
+def test_step_wake_oscillating_reads_its_mean_and_fails(tmp_path, capsys, final):
+    folder = step_folder(tmp_path)
+    write_wave(folder / "step_3.dat", "time", *wake_wave(final, swing=0.2))
+    code, figures, err = figures_of("step", folder, capsys)
+    assert code == 1
+    assert figures["wake_vout_v"] == pytest.approx(final, abs=1e-3)
+    assert_step_figures(figures, failed=("wakeup_mv",), read_apart=("wake_vout_v",))
+    assert "point 3: not settled" in err
 
 
 def test_step_well_inside_band_reads_zero(tmp_path, capsys):
@@ -472,20 +506,25 @@ def spoil_rails(path):
                                     "v(xdut.xcore.nw)": np.full(time.size, 1.35)})
 
 
-@pytest.mark.parametrize("spoil, message", [
-    (spoil_missing, "point 3: step_3.dat: missing"),
-    (spoil_cut, "point 3: step_3.dat: cut short"),
-    (spoil_garbled, "point 3: step_3.dat: line 301"),
-    (spoil_early_stop, "point 3: stopped at"),
-    (spoil_unsettled_end, "point 3: not settled, VOUT moves -0.2 mV/us"),
-    (spoil_rails, "point 3: v(xdut.xcore.nw) is 1.35 V"),
+# the unsettled end still reads its mean: 4 mV below 0.9 V over the last 20 us of the ramp
+@pytest.mark.parametrize("spoil, message, level", [
+    (spoil_missing, "point 3: step_3.dat: missing", None),
+    (spoil_cut, "point 3: step_3.dat: cut short", None),
+    (spoil_garbled, "point 3: step_3.dat: line 301", None),
+    (spoil_early_stop, "point 3: stopped at", None),
+    (spoil_unsettled_end, "point 3: not settled, VOUT moves -0.2 mV/us", 0.896),
+    (spoil_rails, "point 3: v(xdut.xcore.nw) is 1.35 V", None),
 ])
-def test_step_wakeup_failing_fails_alone(tmp_path, capsys, spoil, message):
+def test_step_wakeup_failing_fails_alone(tmp_path, capsys, spoil, message, level):
     folder = step_folder(tmp_path)
     spoil(folder / "step_3.dat")
     code, figures, err = figures_of("step", folder, capsys)
     assert code == 1
-    assert_step_figures(figures, failed=("wakeup_mv",))
+    assert_step_figures(figures, failed=("wakeup_mv",), read_apart=("wake_vout_v",))
+    if level is None:
+        assert np.isnan(figures["wake_vout_v"])
+    else:
+        assert figures["wake_vout_v"] == pytest.approx(level, abs=1e-5)
     assert message in err
 
 
