@@ -21,8 +21,15 @@ set wr_singlescale
 set wr_vecnames
 
 * OPERATING POINT
+* A draw whose operating point lands on the divider's false state (FB at kilovolts) is solved
+* again with a larger device gmin, kept through the transient, which solves its own.
 delete all
 op
+if abs(v(xdut.fb)) > 1
+  echo "operating point on the divider's false state, solved again with gmin at 1e-11"
+  option gmin=1e-11
+  op
+end
 print all > mc_0.op
 
 save v(vout) v(vin) v(xdut.g) v(xdut.drv) v(xdut.xcore.nw)

@@ -30,6 +30,10 @@ WELL_DROP = 0.6  # V, deepest VIN - NW in the well run, past the replica junctio
 ENABLE_STEP = 0.0025  # V, G step across the floor detector's threshold
 CATCH_LEVELS = (0.1, 0.2, 0.3, 0.4)  # V, PD and VIN - PU where their capacitance is read
 UP_TOP = 50e-6  # A, top of the up path fits, what a release needs
+TRACK_DELTA = 0.002  # V, CZ either side of VOUT where the branch's conductance is read
+TRACK_HEADROOM = 0.9  # V, deepest VIN - G of the tracking run
+TRACK_STEP = 0.01
+TRACK_LOADS = (0.5e-6, 400e-6)  # A, pass currents over which the tracking conductance is fitted
 
 STEP_FROM = 10e-6
 STEP_TO = 100e-6
@@ -175,6 +179,28 @@ def well_down(drv, drop, p, vt):
     excess = p["well_knee"] * softplus((copy - p["well_threshold"]) / p["well_knee"])
     steer = 1.0 / (1.0 + p["steer_ratio"] * np.exp((drop - p["clamp_v"]) / (p["steer_n"] * vt)))
     return p["well_gain"] * excess * steer
+
+
+def track_copy(vsg, p, vt):
+    """G-gated copy of the pass current that biases the tracking device, the replica in saturation."""
+    return saturated(vsg, p["replica_is"], p["replica_vth"], p["replica_n"], vt) + 1e-18
+
+
+def track_drive(copy, p):
+    """Drive u that the bias diode gives the tracking device, inverse of copy = track_is ekv(u)."""
+    inversion = np.sqrt(copy / p["track_is"])
+    return 2 * (inversion + np.log(-np.expm1(-inversion)))
+
+
+def track_current(u, vds, p, vt):
+    """Current from VOUT to CZ through the tracking device at drive u, VOUT - CZ = vds."""
+    return p["track_gain"] * p["track_is"] * (ekv(u) - ekv(u - vds / vt))
+
+
+def track_conductance(copy, p, vt):
+    """Conductance of the tracking device at VOUT = CZ, its lag settled."""
+    inversion = np.sqrt(copy / p["track_is"])
+    return p["track_gain"] * copy / vt * -np.expm1(-inversion) / inversion
 
 
 def well_restore(drop, p, vt):
@@ -405,18 +431,64 @@ def capacitance(freq, admittance, at, what):
     return value
 
 
-def series_rc(freq, admittance, low, high):
-    """Cc and Rz of a series RC from its admittance between two frequencies."""
-    band = (freq >= low) & (freq <= high)
-    if np.count_nonzero(band) < 3:
-        raise ModelError("Cc: too few frequencies in the band")
-    impedance = 1 / admittance[band]
-    omega = 2 * np.pi * freq[band]
-    c = -1 / (omega * impedance.imag)
-    r = impedance.real
-    if np.any(c <= 0) or np.ptp(c) > 0.1 * np.mean(c):
-        raise ModelError(f"Cc: {np.min(c):.3g} to {np.max(c):.3g} F over the band, not one capacitor")
-    return float(np.mean(c)), float(np.median(r))
+def compensation_branch(freq, p):
+    """Admittance from VOUT to G: Rz with its shunt capacitor, in series with Cc."""
+    omega = 2 * np.pi * freq
+    return 1 / (1 / (1j * omega * p["c_c"]) + 1 / (1 / p["r_z"] + 1j * omega * p["c_shunt"]))
+
+
+def fit_compensation(freq, admittance):
+    """Cc, Rz and the shunt across Rz from the admittance of the branch, the tracking device off."""
+    admittance = np.asarray(admittance)
+    if freq.size < 10 or not np.all(np.isfinite(admittance)) or np.any(admittance == 0):
+        raise ModelError(f"Cc: {freq.size} frequencies, or admittances that are zero or not finite")
+    names = ["c_c", "r_z", "c_shunt"]
+
+    def residual(x):
+        error = (compensation_branch(freq, dict(zip(names, x))) - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    # Cc from the lowest frequency, Rz from the real part of the impedance there
+    start = [np.imag(admittance[0]) / (2 * np.pi * freq[0]), np.real(1 / admittance[0]), 1e-12]
+    if not (start[0] > 0 and start[1] > 0):
+        raise ModelError(f"Cc: {start[0]:.3g} F and {start[1]:.3g} Ohm at {freq[0]:.3g} Hz, not a series RC")
+    x, rms = fit(residual, start, [1e-14, 10.0, 0.0], [1e-9, 1e8, 1e-10], "Cc, Rz and shunt")
+    check_fit("Cc, Rz and shunt", rms, 0.02)
+    return dict(zip(names, x)), rms
+
+
+def fit_track(copy, conductance, vt):
+    """Gain of the tracking device over its bias diode, and the diode's specific current."""
+    if np.count_nonzero(conductance > 1e-7) < 5:
+        raise ModelError("zero tracking: no conductance to fit")
+    names = ["track_gain", "track_is"]
+
+    def residual(x):
+        return log_residual(track_conductance(copy, dict(zip(names, x)), vt), conductance, 1e-8)
+
+    x, rms = fit(residual, [32.0, 1e-8], [0.1, 1e-12], [1e4, 1e-3], "zero tracking")
+    check_fit("zero tracking", rms, 0.15)
+    return dict(zip(names, x)), rms
+
+
+def fit_lag(freq, transfer, what):
+    """Time constant of a single pole from a transfer, down to a tenth of its low-frequency value."""
+    transfer = np.asarray(transfer)
+    band = np.abs(transfer) > 0.1 * np.abs(transfer[0])
+    if np.count_nonzero(band) < 5 or not np.all(np.isfinite(transfer)) or not np.abs(transfer[0]) > 0:
+        raise ModelError(f"{what}: no response to fit")
+    omega, transfer, level = 2 * np.pi * freq[band], transfer[band], np.real(transfer[0])
+
+    def residual(x):
+        error = (x[0] / (1 + 1j * omega * x[1]) - transfer) / abs(level)
+        return np.concatenate([error.real, error.imag])
+
+    # start from the frequency where the response has fallen by 3 dB
+    corner = freq[band][np.argmin(np.abs(np.abs(transfer) - abs(level) / np.sqrt(2)))]
+    bounds = sorted([-10 * level, 10 * level])
+    x, rms = fit(residual, [level, 1 / (2 * np.pi * corner)], [bounds[0], 1e-10], [bounds[1], 1e-3], what)
+    check_fit(what, rms, 0.05)
+    return float(x[1]), rms
 
 
 # DECKS
@@ -540,7 +612,13 @@ Vup xquiet.pu 0 {corner.vdd}"""
               "alter vg acmag = 1",
               "ac dec 10 1k 10meg",
               "wrdata ota_g_ac.dat i(vg)",
-              "alter vg acmag = 0"]
+              "alter vg acmag = 0",
+              f"alter vg dc = {corner.vdd:g}",
+              "alter vout acmag = 1",
+              "ac dec 10 1k 10meg",
+              "wrdata ota_rc_ac.dat i(vg)",
+              "alter vout acmag = 0",
+              f"alter vg dc = {path_gate(corner):g}"]
     # the catch nodes' capacitance over the swing that turns their diodes on
     for name, source, rail, sign in (("pd", "vdown", 0.0, 1), ("pu", "vup", corner.vdd, -1)):
         lines.append(f"alter {source} acmag = 1")
@@ -550,6 +628,28 @@ Vup xquiet.pu 0 {corner.vdd}"""
                       f"wrdata ota_{name}_ac_{k}.dat i({source})"]
         lines.append(f"alter {source} acmag = 0")
     return deck(corner, "Bunlo model fit: gate paths and compensation", body, "\n".join(lines))
+
+
+def ota_track_deck(corner, gates):
+    # CZ held either side of VOUT reads the conductance from VOUT to CZ as G sweeps the copy, and
+    # a small signal on G at the 100 uA level shows TG's lag
+    body = ota_body(corner, f"""Vg g 0 {corner.vdd}
+Vfb fb 0 {REF}
+Vdrv drv 0 0.35
+Vdown xota.pd 0 0
+Vup xota.pu 0 {corner.vdd}
+Vcz xota.cz 0 {VOUT}""")
+    low = max(corner.vdd - TRACK_HEADROOM, 0.0)
+    lines = ["op",
+             "print all > ota_track.op",
+             f"dc vg {corner.vdd:g} {low:g} {-TRACK_STEP:g} vcz {VOUT - TRACK_DELTA:g} {VOUT + TRACK_DELTA:g} "
+             f"{2 * TRACK_DELTA:g}",
+             "wrdata ota_track.dat i(vcz)",
+             f"alter vg dc = {gates[-1]:.4g}",
+             "alter vg acmag = 1",
+             "ac dec 10 1k 100meg",
+             "wrdata ota_track_ac.dat v(xota.tg)"]
+    return deck(corner, "Bunlo model fit: zero tracking", body, "\n".join(lines))
 
 
 def core_body(corner, levels):
@@ -955,14 +1055,45 @@ def path_parameters(corner, known):
 
 def compensation_parameters(corner):
     folder = corner.folder
-    data = wave(folder, "ota_vout_ac.dat", ["i(vg)"])
-    # current from VOUT through Cc and Rz arrives at the held G
-    c_c, r_z = series_rc(data.scale, data["i(vg)"], 1e4, 1e6)
-    # G's own capacitance is what G sees beyond the path from VOUT
-    through = data["i(vg)"]
+    # current from VOUT through the branch arrives at G, held at VIN so that the copy is off
+    data = wave(folder, "ota_rc_ac.dat", ["i(vg)"])
+    parameters, rms = fit_compensation(data.scale, data["i(vg)"])
+
+    # G's own capacitance is what G sees beyond the path from VOUT, both read at the path runs' G
+    through = wave(folder, "ota_vout_ac.dat", ["i(vg)"])["i(vg)"]
     data = wave(folder, "ota_g_ac.dat", ["i(vg)"])
-    c_g = capacitance(data.scale, -data["i(vg)"] - through, 1e4, "G in the OTA")
-    return {"c_c": c_c, "r_z": r_z, "c_g": c_g}
+    parameters["c_g"] = capacitance(data.scale, -data["i(vg)"] - through, 1e4, "G in the OTA")
+    return parameters, {"compensation": rms}
+
+
+def track_parameters(corner, known, gates):
+    """Tracking gain from the conductance from VOUT to CZ against G, and the lag of its gate."""
+    folder = corner.folder
+    vt = corner.vt
+    operating_point(folder, "ota_track.op", corner.vdd)
+    data = wave(folder, "ota_track.dat", ["i(vcz)"])
+    g, current = nested(data, "i(vcz)", 2)
+    conductance = (current[0] - current[1]) / (2 * TRACK_DELTA)
+    vsg = corner.vdd - g
+    if not abs(vsg[0]) < 1e-6:
+        raise ModelError("ota_track.dat: the G sweep does not start at VIN")
+    # with G at VIN the copy is off and Rz alone joins VOUT to CZ
+    rest = conductance[0]
+    if not abs(rest * known["r_z"] - 1) < 0.05:
+        raise ModelError(f"ota_track.dat: {1 / rest:.4g} Ohm from VOUT to CZ with the copy off, "
+                         f"against Rz of {known['r_z']:.4g} Ohm")
+
+    load = channel(vsg, corner.vdd - VOUT, PASS_UNITS * known["pass_is"], known["pass_vth"], known["pass_n"], vt,
+                   known["pass_lambda"])
+    keep = (load > TRACK_LOADS[0]) & (load < TRACK_LOADS[1])
+    parameters, rms = fit_track(track_copy(vsg[keep], known, vt), conductance[keep] - rest, vt)
+
+    # The lag is fitted from TG's response at the 100 uA level, where a wake-up ends, rather than
+    # taken from the 1 Mohm and 0.3 pF of the deck. The bias diode's resistance at that level adds
+    # to the 1 Mohm.
+    data = wave(folder, "ota_track_ac.dat", ["v(xota.tg)"])
+    parameters["track_lag"], rms_lag = fit_lag(data.scale, data["v(xota.tg)"], "tracking lag")
+    return parameters, {"zero tracking": rms, "tracking lag": rms_lag}
 
 
 def core_parameters(corner):
@@ -1143,7 +1274,9 @@ def fitted_parameters(corner, pool):
     found, more = path_parameters(corner, parameters)
     parameters.update(found)
     residuals.update(more)
-    parameters.update(compensation_parameters(corner))
+    found, more = compensation_parameters(corner)
+    parameters.update(found)
+    residuals.update(more)
 
     run("core_pass", core_pass_deck(corner, levels)).result()
     found, more = core_parameters(corner)
@@ -1152,12 +1285,17 @@ def fitted_parameters(corner, pool):
     parameters["c_g"] += parameters.pop("core_c_g")
 
     gates = gate_levels(corner, parameters)
-    run("core_well", core_well_deck(corner, levels, gates)).result()
+    final = [run("core_well", core_well_deck(corner, levels, gates)), run("ota_track", ota_track_deck(corner, gates))]
+    for job in final:
+        job.result()
     start = {"well_copy_a": parameters["driver_a"] / 8, "well_copy_v": parameters["driver_v"],
              "well_copy_n": parameters["driver_n"], "well_threshold": 0.7 * parameters["driver_cap"] / 8,
              "well_knee": 0.05 * parameters["driver_cap"] / 8, "well_gain": 2.0, "steer_ratio": 2.0, "steer_n": 1.5,
              "clamp_v": parameters["clamp_v"]}
     found, more = well_parameters(corner, start)
+    parameters.update(found)
+    residuals.update(more)
+    found, more = track_parameters(corner, parameters, gates)
     parameters.update(found)
     residuals.update(more)
     return parameters, residuals

@@ -78,6 +78,54 @@ xcc22 CZ G sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * About 40 kOhm. The margin at ss, 0 C with low passives wants more, the gain margin at ff
 * and 200 uA less.
 xrz VOUT CZ VSS sky130_fd_pr__res_high_po w=0.35 l=40
+* 1.5 pF across Rz puts a pole near the 2.6 MHz output pole of 200 uA, where the down path's
+* loop through Rz and the pass array would otherwise still have gain.
+xrzshunt VOUT CZ sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+
+* ZERO TRACKING
+* A current that a gate path draws from G moves G by that current times Rz within a
+* microsecond, and the pass array answers with its transconductance. At 200 uA that product is
+* near 200, and the loop that a conducting down path closes through it had no margin (-46 deg at
+* typ, -70 deg at ss, 1.5 V), so VOUT could oscillate after a wake-up for as long as the load
+* stayed. A PMOS across Rz, biased from a G-gated copy of the pass current, lowers Rz as the
+* load grows: about 38 kOhm at 1 uA, 20 kOhm at 50 uA and 11 to 14 kOhm at 200 uA. Below
+* 10 uA, where the margin needs the whole of Rz and the wake-up its kick, it takes little.
+* copy of the pass current, 20 pass-length units in series as the drive replica (1/750)
+xtracksense1 TS1 G VIN VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xtracksense2 TS2 G TS1 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xtracksense3 TS3 G TS2 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xtracksense4 TS4 G TS3 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xtracksense5 TS5 G TS4 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xtracksense6 TS6 G TS5 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xtracksense7 TS7 G TS6 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xtracksense8 TS8 G TS7 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xtracksense9 TS9 G TS8 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xtracksense10 TS10 G TS9 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xtracksense11 TS11 G TS10 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xtracksense12 TS12 G TS11 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xtracksense13 TS13 G TS12 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xtracksense14 TS14 G TS13 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xtracksense15 TS15 G TS14 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xtracksense16 TS16 G TS15 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xtracksense17 TS17 G TS16 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xtracksense18 TS18 G TS17 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xtracksense19 TS19 G TS18 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xtracksense20 TN G TS19 VIN sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xtrackdiode TN TN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xtrackmirror TB TN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* The diode sits on VOUT, so the tracking device's gate follows VOUT and its conductance
+* follows the copy's current.
+xtrackbias TB TB VOUT VIN sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* 1 Mohm and 0.3 pF: Rz keeps its light-load value through the first microsecond of a wake-up,
+* while the kick brings G down. Without the lag the wake-up dipped 30 mV more.
+xtracklag1 TB TL1 VSS sky130_fd_pr__res_high_po w=0.35 l=167.4
+xtracklag2 TL1 TL2 VSS sky130_fd_pr__res_high_po w=0.35 l=167.4
+xtracklag3 TL2 TL3 VSS sky130_fd_pr__res_high_po w=0.35 l=167.4
+xtracklag4 TL3 TL4 VSS sky130_fd_pr__res_high_po w=0.35 l=167.4
+xtracklag5 TL4 TL5 VSS sky130_fd_pr__res_high_po w=0.35 l=167.4
+xtracklag6 TL5 TG VSS sky130_fd_pr__res_high_po w=0.35 l=167.4
+xtrackcap TG VOUT sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xtrackrz CZ TG VOUT VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * DOWN PATH
 * The catch copies the FB input device with its source on DRV, so it conducts only once DRV
@@ -88,10 +136,12 @@ xdowncatch PD FB DRV TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps
 * catch after a release to the driver: a 6 nA zone let the down path pull G past its light-load
 * level there, and VOUT rebounded out of the window in 3 of 30 samples at fast.
 xdownzone PD IBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3.2 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xdowndiode PD PD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* The sink mirrors the catch 16 times. 80 IBN units cap it near 4.8 uA, so at heavy load the
-* path slews G at a fixed current instead of adding loop gain through Rz and the pass array.
-xdownsink G PD DC2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
+* The mirror is drawn at L = 0.5 um, with half the gate area of a 1 um mirror on PD, so PD
+* reaches the sink's level about 0.12 us after the catch turns on instead of 0.17 us. The sink
+* has 32 times the diode's W/L and carries about 18 times its current at these lengths. 80 IBN
+* units cap it near 4.8 uA.
+xdowndiode PD PD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xdownsink G PD DC2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58
 xdowncap DC2 IBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=4 as=23.2 ad=23.2 ps=160.58 pd=160.58
 
 * UP PATH

@@ -16,7 +16,7 @@
 module bunlo_ldo_open(VIN, VSS, REF, VOUT, FBD, FBI, G, DRV, NW);
     inout VIN, VSS, REF, VOUT, FBD, FBI, G, DRV, NW;
     electrical VIN, VSS, REF, VOUT, FBD, FBI, G, DRV, NW;
-    electrical CZ, PD, PU;
+    electrical CZ, PD, PU, TRACK;
 
     // PASS ARRAY, REPLICA AND SENSE COPY
     parameter real pass_units = 14;
@@ -105,11 +105,17 @@ module bunlo_ldo_open(VIN, VSS, REF, VOUT, FBD, FBI, G, DRV, NW);
     // COMPENSATION AND NODES
     parameter real c_c = 40e-12;
     parameter real r_z = 29e3;
+    parameter real c_shunt = 1.5e-12;       // across Rz
     parameter real c_g = 1e-12;
     parameter real r_top = 2e6;
     parameter real r_bottom = 1e6;
     parameter real c_ff = 0.6e-12;
     parameter real c_fb = 0.1e-12;
+
+    // ZERO TRACKING
+    parameter real track_gain = 32;         // tracking device against its bias diode
+    parameter real track_is = 1e-8;         // specific current of the bias diode
+    parameter real track_lag = 0.6e-6;      // time constant of the gate lag
 
     real vt, vsg, vsd, vth, u;
     real pass, replica, sense, tail;
@@ -117,6 +123,7 @@ module bunlo_ldo_open(VIN, VSS, REF, VOUT, FBD, FBI, G, DRV, NW);
     real core, capped, driver;
     real catch_down, catch_up, diode, down_load, mirrored, down, up_load, lift, limit, up;
     real copy, excess, enable, steer, well_down, restore;
+    real track_copy, inversion, bias, track;
 
     analog begin
         vt = $vt;
@@ -188,11 +195,23 @@ module bunlo_ldo_open(VIN, VSS, REF, VOUT, FBD, FBI, G, DRV, NW);
         well_down = well_gain * excess * enable * steer;
         restore = V(VIN, NW) / r_well + junction_i * limexp((V(VIN, NW) - clamp_v) / (junction_n * vt));
 
+        // ZERO TRACKING
+        // The copy is the replica's geometry in saturation, and its bias diode sets the tracking
+        // device's drive u. TRACK holds vt u behind one siemens and track_lag farads, so track_lag
+        // is the lag's time constant. The 1e-18 A keeps the logarithm finite with the copy off.
+        u = (vsg - replica_vth) / (replica_n * vt);
+        track_copy = replica_is * `EKV(u) + 1e-18;
+        inversion = sqrt(track_copy / track_is);
+        bias = 2.0 * vt * (inversion + ln(1.0 - exp(-inversion)));
+        u = V(TRACK, VSS) / vt;
+        track = track_gain * track_is * (`EKV(u) - `EKV(u - V(VOUT, CZ) / vt));
+
         // BRANCHES
         I(VIN, VOUT) <+ pass;
         I(VIN, G) <+ replica + up;
         I(G, VSS) <+ driver + down;
-        I(VOUT, CZ) <+ V(VOUT, CZ) / r_z;
+        I(VOUT, CZ) <+ V(VOUT, CZ) / r_z + track + c_shunt * ddt(V(VOUT, CZ));
+        I(TRACK, VSS) <+ V(TRACK, VSS) - bias + track_lag * ddt(V(TRACK, VSS));
         I(CZ, G) <+ c_c * ddt(V(CZ, G));
         I(G, VSS) <+ c_g * ddt(V(G, VSS));
         I(VSS, DRV) <+ amplifier;

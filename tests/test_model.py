@@ -73,16 +73,30 @@ def test_amplifier_fit_recovers_width_and_tails():
     assert shared["ota_offset"] == pytest.approx(-0.003, abs=3e-4)
 
 
-def test_series_rc_and_divider_from_their_transfer():
+def test_compensation_branch_and_divider_from_their_transfer():
     freq = np.logspace(3, 7, 41)
     omega = 2 * np.pi * freq
-    admittance = 1j * omega * 58e-12 / (1 + 1j * omega * 37e3 * 58e-12)
-    c, r = model.series_rc(freq, admittance, 1e4, 1e6)
-    assert c == pytest.approx(58e-12, rel=1e-3) and r == pytest.approx(37e3, rel=1e-3)
+    admittance = 1 / (1 / (1j * omega * 40e-12) + 41e3 / (1 + 1j * omega * 41e3 * 1.5e-12))
+    found, rms = model.fit_compensation(freq, admittance)
+    assert rms < 1e-4
+    assert found == pytest.approx({"c_c": 40e-12, "r_z": 41e3, "c_shunt": 1.5e-12}, rel=0.01)
 
     ratio = (1 / 2e6 + 1j * omega * 0.6e-12) / (1 / 2e6 + 1 / 1e6 + 1j * omega * 0.75e-12)
     c_ff, c_fb, _ = model.fit_divider(freq, ratio, 2e6, 1e6)
     assert c_ff == pytest.approx(0.6e-12, rel=0.01) and c_fb == pytest.approx(0.15e-12, rel=0.02)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda freq, admittance: 1 / (1j * 2 * np.pi * freq * 1e-3),
+    lambda freq, admittance: admittance * (1 + 0.3 * np.sin(np.arange(freq.size))),
+    lambda freq, admittance: admittance[:5],
+])
+def test_compensation_branch_it_cannot_follow_fails(garble):
+    freq = np.logspace(3, 7, 41)
+    admittance = model.compensation_branch(freq, {"c_c": 40e-12, "r_z": 41e3, "c_shunt": 1.5e-12})
+    admittance = garble(freq, admittance)
+    with pytest.raises(ModelError):
+        model.fit_compensation(freq[:admittance.size], admittance)
 
 
 def test_capacitance_of_an_inductive_reading_fails():
@@ -196,6 +210,93 @@ def test_missing_path_run_fails(tmp_path):
     corner = model.Corner("typ", 1.2, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     with pytest.raises(ModelError, match="missing"):
         model.path_parameters(corner, {"tail_base": 6.6e-7, "tail_gain": 0.93})
+
+
+# ZERO TRACKING
+
+REPLICA = {"replica_is": 2e-8, "replica_vth": 0.55, "replica_n": 1.45}
+TRACK = {"track_gain": 11.0, "track_is": 1.2e-7}
+
+
+def test_tracking_conductance_is_the_slope_of_its_current():
+    copy = np.logspace(-10, -6, 9)
+    u = model.track_drive(copy, TRACK)
+    assert model.ekv(u) * TRACK["track_is"] == pytest.approx(copy, rel=1e-9)
+    slope = (model.track_current(u, 1e-5, TRACK, VT) - model.track_current(u, -1e-5, TRACK, VT)) / 2e-5
+    assert slope == pytest.approx(model.track_conductance(copy, TRACK, VT), rel=1e-4)
+    assert model.track_current(u, 0.3, TRACK, VT) == pytest.approx(TRACK["track_gain"] * copy, rel=1e-3)
+    assert model.track_conductance(1e-12, TRACK, VT) == pytest.approx(11.0 * 1e-12 / VT, rel=1e-3)
+
+
+def test_tracking_fit_recovers_gain_and_diode():
+    copy = model.track_copy(np.linspace(0.6, 0.95, 36), REPLICA, VT)
+    found, rms = model.fit_track(copy, model.track_conductance(copy, TRACK, VT), VT)
+    assert rms < 1e-3
+    assert found["track_gain"] == pytest.approx(11.0, rel=0.02)
+    assert found["track_is"] == pytest.approx(1.2e-7, rel=0.05)
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda conductance: np.zeros(conductance.size), "no conductance"),
+    (lambda conductance: conductance * np.where(np.arange(conductance.size) % 2, 3.0, 1.0), "residual"),
+])
+def test_tracking_fit_refuses_what_it_cannot_follow(garble, message):
+    copy = model.track_copy(np.linspace(0.6, 0.95, 36), REPLICA, VT)
+    with pytest.raises(ModelError, match=message):
+        model.fit_track(copy, garble(model.track_conductance(copy, TRACK, VT)), VT)
+
+
+def test_tracking_lag_recovers_its_time_constant():
+    freq = np.logspace(3, 8, 51)
+    tau, rms = model.fit_lag(freq, 1.2 / (1 + 2j * np.pi * freq * 0.6e-6), "synthetic lag")
+    assert rms < 1e-4
+    assert tau == pytest.approx(0.6e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("transfer, message", [
+    (lambda omega: 1.2 / (1 + 1j * omega * 0.6e-6) ** 2, "residual"),
+    (lambda omega: np.zeros(omega.size), "no response"),
+])
+def test_tracking_lag_refuses_what_it_cannot_follow(transfer, message):
+    freq = np.logspace(3, 8, 51)
+    with pytest.raises(ModelError, match=message):
+        model.fit_lag(freq, transfer(2 * np.pi * freq), "synthetic lag")
+
+
+KNOWN = dict(REPLICA, r_z=40e3, pass_is=1e-6, pass_vth=0.5, pass_n=1.4, pass_lambda=0.1)
+
+
+def tracking_run(folder, conductance):
+    """The tracking run's files: CZ 2 mV below and above VOUT as G sweeps down from VIN, and TG's lag."""
+    write_op(folder / "ota_track.op", {"vin": 1.2, "vout": 0.9, "xota.cz": 0.9})
+    g = np.arange(1.2, 0.295, -0.01)
+    current = conductance(1.2 - g) * model.TRACK_DELTA
+    write_wave(folder / "ota_track.dat", "v-sweep", np.concatenate([g, g]),
+               {"i(vcz)": np.concatenate([current, -current])})
+    freq = np.logspace(3, 8, 51)
+    write_wave(folder / "ota_track_ac.dat", "frequency", freq, {"v(xota.tg)": 1.1 / (1 + 2j * np.pi * freq * 0.6e-6)})
+    return model.Corner("typ", 1.2, 27.0, folder / "header.spice", folder / "cells.spice", folder)
+
+
+def branch_conductance(vsg):
+    return 1 / 40e3 + model.track_conductance(model.track_copy(vsg, REPLICA, VT), TRACK, VT)
+
+
+def test_tracking_run_is_read_and_fitted(tmp_path):
+    found, _ = model.track_parameters(tracking_run(tmp_path, branch_conductance), KNOWN, [0.05, 0.5, 0.37])
+    assert found == pytest.approx(dict(TRACK, track_lag=0.6e-6), rel=0.05)
+
+
+def test_tracking_run_that_disagrees_with_rz_fails(tmp_path):
+    corner = tracking_run(tmp_path, lambda vsg: np.full(vsg.size, 1 / 20e3))
+    with pytest.raises(ModelError, match="against Rz"):
+        model.track_parameters(corner, KNOWN, [0.05, 0.5, 0.37])
+
+
+def test_missing_tracking_run_fails(tmp_path):
+    corner = model.Corner("typ", 1.2, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    with pytest.raises(ModelError, match="missing"):
+        model.track_parameters(corner, {"r_z": 40e3}, [0.05, 0.5, 0.37])
 
 
 # UNDERSHOOT
