@@ -35,8 +35,8 @@ xstartkick VBP SU VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps
 xtail TAIL VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
 xstrap ISNS TAIL sky130_fd_pr__res_generic_po w=0.33 l=1
 * lvt pair at 100 um2 a device. The NMOS mirror is 35 um2 a device, under the 50 um2 of the
-* matching budget: its lower gain moves the 1 uA crossover off the steep part of the phase, which
-* kept 46 deg at ss, 0 C with low passives where 50 um2 gave 44.
+* matching budget: its lower gain moves the 1 uA crossover off the steep part of the phase, 45.8
+* deg at ss, 0 C with low passives where 50 um2 gave 44.3.
 xinref X REF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=20 l=5 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xinfb DRV FB TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=20 l=5 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xmirror X X VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=4.2 as=2.44 ad=2.44 ps=17.38 pd=17.38

@@ -300,5 +300,11 @@ marked as our own.
        output pole and the Rz zero, and taken from DRV leaves about 27 degrees.
      - The paths take the pair's own currents through catches on DRV. A loop bench holds each
        path on with a DC current at G.
-     - own row pm_active at 1, 10 and 200 uA; met at 10 uA only and listed open (see the
-       design failures, Gate paths: margin with a path held on)
+     - own row pm_active at 1, 10 and 200 uA; met at 10 uA, and at 200 uA with the down path,
+       and listed open (see the design failures, Gate paths: margin with a path held on)
+   * - R17
+     - serious
+     - At ss, VIN 1.2 V and above, VOUT oscillates below the window after the 1 to 200 uA
+       wake-up.
+     - Miller resistor tracking the load, shunt across Rz, short down mirror.
+     - own row wake_vout

@@ -22,6 +22,17 @@ False operating point through the divider's inner nodes
    from their regulated levels too, and both cases solve at FB near 0.30 V. A second ``op`` with
    gmin stepping turned off also left the false state, but on a point that had not converged.
 
+False operating point after the error amplifier change
+   With the tracking Miller resistor in place, one mismatch draw at slow (sample 13 of
+   ``make crossings``) settled the step bench's first point with FB at -4.9 kV, its transient
+   too, although every divider node had its nodeset. The same deck solved at FB near 0.30 V
+   outside sign-off, where ngspice ran without its HSPICE compatibility mode. Nodesets on CZ and
+   the tracking nodes moved the fault to another draw (typ, sample 1). The step and mc benches
+   now solve a point again with gmin at 1e-11 when FB lands above 1 V, and keep that gmin through
+   the point's transient, which solves its own operating point. In an operating-point scan of
+   the four step points over 30 draws at typ, slow, fast and ss at 1.5 V (480 points, scratch
+   runs in the compatibility mode, not kept) every point then solved at FB near 0.30 V.
+
 Drive sweep on a false operating point
    The first mc bench took the drive margin from a DC sweep of the load. At 0 uA the operating
    point settled in the bias's zero-current state (VOUT near 0 V), and a point at 20 uA fell to
@@ -382,8 +393,11 @@ Gate paths: rebound after the release catch
    With the final core and a down mirror of 16 the catch grew stronger, and 1 of 30 at typ and
    3 of 30 at fast re-entered late (63.8 to 75.1 us, sign-off run on the extracted core). A
    down-path dead zone of 30 nA instead of 6 nA leaves the small catch to the driver, and the
-   sign-off run now gives 1 of 90 samples late: 79.4 us at fast, sample 6, against 35.5 us or
-   less for the other 89. The row stays open with that figure.
+   sign-off run gave 1 of 90 samples late: 79.4 us at fast, sample 6, against 35.5 us or
+   less for the other 89. With the Miller resistor that tracks the load (entry below) the
+   sign-off run gives 3 of 90 late, 75.0 to 86.0 us (typ sample 6, fast samples 6 and 13), and
+   35.4 us or less for the other 87. In 60 scratch draws at fast 3 re-entered late, against 2 of
+   60 with Rz fixed. The row stays open with those figures.
 
 Gate paths: margin with a path held on
    The loopforce bench holds a path on with a DC current at G (1 uA in, beyond the driver's
@@ -403,8 +417,66 @@ Gate paths: margin with a path held on
    3. A down mirror of 6 or 8 with the cap: 122 to 155 deg at 200 uA, slow and fast, but the
       wake-up dip at fast rose to 209 and 225 mV.
 
-   The row stays open with its figures. The transient rows, which cross these operating points
-   in large signal, settle in every sample.
+   With the Miller resistor that tracks the load the down path keeps 122 to 149 deg at 200 uA in
+   the sign-off run, and the up path 39.6 to 73.9 deg. The row stays open with its figures at
+   1 uA and with the up path at 200 uA. The transient rows, which cross these operating points in
+   large signal, settle in every sample of the sign-off run, at the three locked corners.
+
+Gate paths: oscillation after the wake-up at ss, VIN 1.2 V and above
+   At ss with VIN 1.2 V and above the 1 to 200 uA wake-up did not settle: VOUT fell into a
+   2 MHz cycle below the window and stayed there for as long as the load did (step bench at ss,
+   0 C, VIN 1.5 V, extracted core: VOUT's mean over the point's last 20 us 0.784 V, not settled).
+   A VIN ramp from 0 V in 1 us into 200 uA at the same point ended in it too (0.795 V after
+   300 us). The locked slow corner is ss at 1.0 V, where G sits at its floor at 200 uA, so the
+   bench never ran the case.
+
+   Within each cycle the pass array was off while VOUT fell at the load current, the down sink
+   then pulled G about 0.4 V down through Rz, the pass overshot, FB passed REF by way of the
+   divider's feed-forward MIM, and the up path lifted G back. Away from its floor G meets Rz times
+   the pass array's transconductance, near 200 at 200 uA, and the loop that a partly conducting
+   down path closes through it had -46 deg at typ and -70 deg at ss, 1.5 V, 0 C (loop runs with
+   the path held on by 1 uA into G). At the locked corners the same loop rang for about 8 us
+   after the wake-up and then settled.
+
+   Attempts (scratch runs on the extracted core, not kept; each wake-up run over typ, slow and
+   fast process at VIN 1.0 to 1.5 V and 0, 27 and 70 C, and 16 to 30 mismatch draws at tt and ss,
+   1.5 V):
+
+   1. A weaker down path. A sink of 8/1 settled everywhere but dipped 206 mV at fast and still
+      rang 33 mV at ss, 1.5 V.
+   2. A cap that fades with the pass current: a G-gated copy shared the 4.8 uA cap while the
+      sink conducted. The ringing stayed near 100 mV, because it comes from the path's gain near
+      its edge, not from its cap.
+   3. A dead zone that grows with the pass current, a 1/750 copy mirrored onto PD. The wake-up
+      dipped 228 to 324 mV, and the recovery was too slow to settle within the point in 11 to 15
+      of 18 conditions.
+   4. A short down mirror, 1.5 pF across Rz and a pair mirror of 24.5 um2: ringing of 3 mV at
+      most without mismatch, but the wake-up at fast dipped 198 mV, and 220 mV in 16 draws.
+   5. Rz that tracks the load, without a lag: the down path's loop at 200 uA kept 106 to 151 deg
+      at every corner and at ss, 1.5 V, but the wake-up dipped 30 mV more (206 mV at fast),
+      because Rz fell during the kick itself.
+
+   The design takes the tracking of attempt 5 with a 0.3 us lag, the shunt across Rz and the
+   short down mirror at 32 times the diode's W/L (regulator notes, section Gate paths). The
+   size of the pair's NMOS mirror then sets how much ringing is left, the margin at 1 uA and the
+   release:
+
+   - At 50 um2 a device the wake-up at ss, 1.5 V, 0 C rang 99 mVpp for about 7 us (160 mVpp in
+     the worst of 30 draws), and ``make crossings`` gave 44.3 deg at 1 uA at ss, 0 C, 1.0 V with
+     low passives, where the loop crosses on the steep part of its phase. After the 200 to 1 uA
+     release 1 of 60 scratch draws at fast re-entered the window late.
+   - At 24.5 um2 the ringing was 24 mVpp (91 mVpp in 30 draws) and that margin 48.0 deg, but 6
+     of 60 scratch draws at fast re-entered late. The late draws settle 10 to 15 mV above their
+     corner's light-load level, and the smaller mirror widens the offset spread.
+   - At 35 um2, the design, the ringing is 57 mVpp for about 6 us (123 mVpp in 30 draws), the
+     margin 45.8 deg (``make crossings``), and 3 of 60 scratch draws at fast re-enter late.
+
+   Before the tracking 2 of 60 scratch draws at fast re-entered late, and the sign-off run's 90
+   draws held 1. With the tracking the sign-off run holds 3 of 90 at each of the three sizes.
+
+   In these scratch runs every condition and every draw settled, and the wake-up dipped 168 mV
+   at fast. The own row wake_vout holds VOUT's mean after the wake-up at VIN 1.0, 1.2 and 1.5 V
+   on every corner.
 
 Booster
    With the gate paths in place the transient booster moved no figure by more than 1 mV

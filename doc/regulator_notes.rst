@@ -7,7 +7,7 @@ compensation and the two class-B gate paths) and ``bunlo_divider``. It follows t
 architecture's sections Gate drive, Light-load dynamics, Blocks and Budgets.
 
 Unless a table names another command, every figure below comes from ``signoff run
-signoff/bunlo.toml`` (sign-off 1.6c) on 2026-12-25. That run simulates ``bunlo_core`` from
+signoff/bunlo.toml`` (sign-off 1.6c) on 2026-12-26. That run simulates ``bunlo_core`` from
 its drawn layout, extracted with capacitance only, and every other block from its schematic.
 Sign-off's netlist column reads "schematic" for such a mix. The ``cells.spice`` of each run holds
 the extracted core, with its 182 wiring capacitors.
@@ -20,7 +20,8 @@ pass gate G, and G is loaded by a diode-connected replica of the pass unit, so t
 carries about 750 times the driver current while it is saturated. The driver has a 168 kOhm
 source resistor to VSS and, above it, a cascode on IBN that caps its current at about
 0.75 uA. Cc (40 pF of MIM in 22 plates of 30 by 30 um, with about 40 kOhm of high_po in series)
-runs from VOUT to G. Every resistor that sets a current is res_high_po in series units 0.35 um
+runs from VOUT to G. Rz is shunted by 1.5 pF and by a PMOS whose conductance follows the load
+(section Gate paths). Every resistor that sets a current is res_high_po in series units 0.35 um
 wide (see Resistor change).
 
 - We use 14 pass units of 12/0.18. The 0.15 um unit leaks about 70 times more at ff, 70 C and
@@ -126,40 +127,40 @@ the 14 units' junctions driven by the array's own VIN, VOUT and NW.
      - Junction at 2 mA
    * - typ, 0 C
      - 0.01
-     - 112
+     - 113
      - 280
-     - 316
-     - 350
-     - 454
+     - 315
+     - 349
+     - 455
      - 578
-     - 3.4 nA
+     - 3.5 nA
    * - typ, 70 C
      - 0.05
-     - 76
-     - 131
-     - 165
-     - 195
+     - 77
+     - 127
+     - 159
+     - 189
      - 286
      - 391
      - 14.0 nA
    * - slow, 0 C
-     - 1.51
+     - 1.89
      - 161
      - 330
-     - 391
-     - 422
+     - 389
+     - 420
      - 473
      - 570
-     - 6.1 nA
+     - 6.2 nA
    * - slow, 70 C
      - 0.05
-     - 87
-     - 196
-     - 225
-     - 247
+     - 88
+     - 192
+     - 218
+     - 241
      - 304
      - 382
-     - 21.8 nA
+     - 21.9 nA
    * - fast, 0 C
      - 0.01
      - 79
@@ -172,18 +173,18 @@ the 14 units' junctions driven by the array's own VIN, VOUT and NW.
    * - fast, 70 C
      - 0.05
      - 27
-     - 71
-     - 108
-     - 141
-     - 255
+     - 69
+     - 106
+     - 139
+     - 256
      - 400
-     - 6.6 nA
+     - 6.7 nA
 
-Up to 100 uA NW sits at VIN (1.5 mV at most, at ss, 0 C and 100 uA, where G is within 15 mV
+Up to 100 uA NW sits at VIN (1.9 mV at most, at ss, 0 C and 100 uA, where G is within 15 mV
 of its floor). From 200 uA the gate nears its floor and the well takes over, and past the drive
 limit the clamp holds NW at or above NA: NW ends 78 to 190 mV above NA at 2 mA. The forward bias
 follows the pull-down current through the 2 Mohm pull-up, so it rises along the load ramp instead
-of jumping to the clamp. The array's junction carries 21.8 nA at most, against its 0.3 uA share
+of jumping to the clamp. The array's junction carries 21.9 nA at most, against its 0.3 uA share
 of the ground-current budget. The floor detector's comparator adds about 0.14 uA to the ground
 current at its row's point.
 
@@ -197,39 +198,82 @@ no second input pair adds an offset, and both take their current from the pair.
 
 - Down path (the wake-up). A catch copies the FB input device with its source on DRV. It
   conducts once DRV nears TAIL, where the pair current no longer fits the driver, and then
-  takes the pair's imbalance. Past a dead zone of about 30 nA a diode mirrors it onto G 16 times
-  over, and 80 IBN units cap the sink near 4.8 uA. The catch's body sits on TAIL with the pair,
-  which keeps its well's capacitance off DRV.
-- Up path (the release). A catch of twice the mirror output with its source on DRV supplies
-  the REF-side current that the FB side no longer takes once DRV falls to its floor. Past a dead
-  zone of about 6 nA it feeds a PMOS diode with 3.5 Mohm in its source, so the output (three
-  times the diode) grows as Ic exp(Ic R / nUt): tens of nA from the catch become microamps,
-  while near the edge the path adds little loop gain. The up current passes a G-gated copy of
-  800 times the drive replica (40 pass-length units), so it fades as the pass turns off, and G
-  stops above its light-load level instead of winding up to VIN.
+  takes the pair's imbalance. Past a dead zone of about 30 nA a diode mirrors it onto G, and 80
+  IBN units cap the sink near 4.8 uA. The mirror is drawn at L = 0.5 um, and the sink has 32
+  times the diode's W/L and carries about 18 times its current at that length. With half the
+  gate area of a 1 um mirror on PD, the sink starts about 0.12 us after the catch instead of
+  0.17 us. The catch's body sits on TAIL with the pair, which keeps its well's capacitance off
+  DRV.
+- Up path (the release). A catch of twice the mirror output's W/L with its source on DRV
+  supplies the REF-side current that the FB side no longer takes once DRV falls to its floor.
+  Past a dead zone of about 6 nA it feeds a PMOS diode with 3.5 Mohm in its source, so the
+  output (three times the diode) grows as Ic exp(Ic R / nUt): tens of nA from the catch become
+  microamps, while near the edge the path adds little loop gain. The up current passes a G-gated
+  copy of 800 times the drive replica (40 pass-length units), so it fades as the pass turns off,
+  and G stops above its light-load level instead of winding up to VIN.
 - At rest the up catch carries twice the mirror current times exp(-DRV/nUt), about 2 nA at ff,
   70 C and 1 uA, inside its dead zone. The up output's own leakage flows into G, where the driver
   takes it up, so no standing current of the paths pulls on G.
 - The start-up node holds the up path on until the bias runs, so VIN ramps with the pass array
   off.
 
-The step bench's 1 to 200 uA point is the wake-up of the node's controller. The down path
-engages once DRV reaches the top of its range, about 0.5 us into the edge at fast, and the cap
-keeps it from ringing hard against Rz and the pass array at the heavy end. VOUT still rings for
-about 8 us at typ and fast after the dip (datasheet, Wake-up and release), inside the window. The 200 to 1 uA point is
-the release. The up path engages within a few mV of the pair's balance and cuts the overshoot.
-After it G stops 110 to 140 mV above its light-load level, so when VOUT falls back to its level
-the driver catches it about 25 mV low and pulls G past that level, and VOUT rebounds about
-30 mV above its own level before the up path, near its edge, lifts G again. A sample whose
-light-load VOUT sits about 10 mV high leaves the window again during that rebound, which is
-the open case of row ``reentry_mc``.
+Compensation at heavy load
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With a path held on, the loop is weaker than idle (loopforce bench, own row ``pm_active``). At
-10 uA it keeps its margin either way. At 1 uA the idle loop already crosses at about 7 kHz,
+A current i that a path draws from G moves G by i Rz within a microsecond, while Cc is still a
+short, and the pass array answers with gm i Rz. At 1 uA that kick is what brings G down in time
+for the wake-up. At 200 uA gm Rz is near 200, and with Rz fixed at 40 kOhm the loop that a partly
+conducting down path closes through it had no margin: -46 deg at typ and -70 deg at ss, 1.5 V,
+0 C, with the path held on by 1 uA into G. At ss with VIN 1.2 V and above, where G sits well
+above its floor at 200 uA, the wake-up then fell into a 2 MHz cycle between the two paths that
+lasted as long as the load (design failures, Gate paths: oscillation after the wake-up at ss).
+
+- Zero tracking. A PMOS across Rz, biased from a G-gated copy of the pass current (20
+  pass-length units in series, 1/750 of the array) through a diode whose source is VOUT, lowers
+  Rz as the load grows. Its conductance at the operating point (extracted core, the three
+  corners and ss at 1.5 V) is 0.5 to 1.5 uS at 1 uA, 4 to 10 uS at 10 uA, 16 to 33 uS at 50 uA
+  and 46 to 61 uS at 200 uA, beside the 25 uS of Rz, so Rz falls from about 38 kOhm to 11 to
+  14 kOhm. A lag of 1 Mohm and 0.3 pF holds Rz at its light-load value through the kick of a
+  wake-up. Without the lag the wake-up dipped 30 mV more.
+- 1.5 pF of MIM across Rz puts a pole next to the 2.6 MHz output pole of 200 uA.
+- The short down mirror gives the path its current sooner, which the wake-up needs with the
+  shunt in place.
+- The pair's NMOS mirror is 35 um2 a device, under the 50 um2 of the matching budget. Its lower
+  gain moves the 1 uA crossover at ss, 0 C with low passives off the steep part of the phase,
+  and it damps the ringing after a wake-up. A smaller mirror damps more but spreads the offset,
+  and more draws then leave the window again after a release (design failures, Gate paths:
+  oscillation after the wake-up at ss). Row ``vout_mc`` holds the matching.
+
+The tracking copy and its bias draw two 750ths of the pass current, about 0.5 uA at 200 uA,
+which shows in the ground current. At 1 uA the tracking takes a few percent of Rz, where the
+margin needs the whole of it.
+
+The step bench's 1 to 200 uA point is the wake-up of the node's controller. The down path
+engages once DRV reaches the top of its range, about 0.5 us into the edge at fast, and brings G
+down while the tracking still holds Rz at its light-load value. The own row ``wake_vout`` runs
+that point at VIN 1.0, 1.2 and 1.5 V on every corner and reads VOUT's mean over the last 20 us
+of the point (Results). After the dip VOUT rings at about 2 MHz while it recovers: 60 mVpp for
+about 6 us at ss, 1.5 V, 0 C, 26 mVpp for 3 us at ss, 1.2 V, and 3 to 9 mVpp for about 2 us at
+the other points of the row, each about VOUT's 1 us running mean. Scratch runs of the wake-up
+(extracted core, not kept) at typ, slow and fast process, VIN 1.0 to 1.5 V and 0, 27 and
+70 C, in 30 mismatch draws at tt with 1.2 and 1.5 V and at ss, 1.5 V, 0 C, with edges of 2 to
+7 us, with steps of 10 to 200 and 1 to 150 uA, and with VIN rising from 0 V in 1 us into 200 uA,
+all settled. The worst of them, one draw at ss, 1.5 V, 0 C, rang 123 mVpp for about 7 us.
+
+The 200 to 1 uA point is the release. The up path engages within a few mV of the pair's balance
+and cuts the overshoot. G stops above its light-load level, so when VOUT falls back to its level
+the driver catches it low and pulls G past that level, and VOUT rebounds above its own level
+before the up path, near its edge, lifts G again, about 20 mV above its level. A draw whose
+light-load VOUT sits 10 to 15 mV above the corner's own (0.925 to 0.933 V in the three late
+draws of the sign-off run) leaves the window again during that rebound, which is the open case
+of row ``reentry_mc``. With the tracking Rz is smaller when the release starts, so the up path's
+kick is smaller and the overshoot 3 to 9 mV larger than with Rz fixed.
+
+With a path held on, the loop is weaker than idle (loopforce bench, own row ``pm_active``). At 10
+and 200 uA the down path keeps its margin. At 1 uA the idle loop already crosses at about 7 kHz,
 near the 6 to 13 kHz output pole, and a conducting path adds about ten times the idle gate
-path's transconductance. At 200 uA the up path's expanded gain meets Rz and the pass array's
-5 mS. The row stays open with its figures (Results). The transient rows pass through these
-states in large signal and settle in every sample of the sign-off run.
+path's transconductance. At 200 uA the up path's expanded gain still meets what is left of Rz
+and the pass array. The row stays open with its figures (Results).
 
 Results
 -------
@@ -243,107 +287,119 @@ Results
      - fast
      - Bench
    * - VOUT at 1.2 V, 100 uA
-     - 0.9036 V
+     - 0.9039 V
      -
      -
      - typ
-   * - VOUT over VIN 1.0 to 1.5 V, 1 to 200 uA
-     - 0.8974 to 0.9090 V
-     - 0.8968 to 0.9074 V
-     - 0.8970 to 0.9170 V
+   * - VOUT over VIN 1.0 to 1.5 V, 1 to 200 uA, each load from its own operating point
+     - 0.8976 to 0.9096 V
+     - 0.8968 to 0.9077 V
+     - 0.8982 to 0.9182 V
      - reg
    * - Phase margin at 1 uA
-     - 54.1 deg
-     - 48.3 deg
-     - 49.0 deg
+     - 55.5 deg
+     - 49.2 deg
+     - 50.4 deg
      - loop
    * - Phase margin at 200 uA
-     - 80.2 deg
+     - 66.9 deg
      - 72.0 deg
-     - 129.6 deg
+     - 103.2 deg
      - loop
    * - Phase margin with a path held on, 1 / 10 / 200 uA
-     - 21.0 / 76.9 / -51.0 deg
-     - 25.3 / 87.7 / 9.5 deg
-     - 17.7 / 70.2 / -36.7 deg
+     - 17.8 / 71.5 / 43.0 deg
+     - 21.6 / 79.2 / 73.9 deg
+     - 14.8 / 67.6 / 39.6 deg
+     - loopforce
+   * - The same at 200 uA, down path / up path
+     - 148.9 / 43.0 deg
+     - 121.8 / 73.9 deg
+     - 122.3 / 39.6 deg
      - loopforce
    * - Undershoot, 10 to 100 uA
-     - 77.2 mV
-     - 77.7 mV
-     - 84.2 mV
+     - 71.7 mV
+     - 71.6 mV
+     - 77.9 mV
      - step
    * - Wake-up dip, 1 to 200 uA
-     - 151.8 mV
-     - 166.8 mV
-     - 170.5 mV
+     - 147.6 mV
+     - 156.2 mV
+     - 165.2 mV
      - step
    * - The same, worst of 30 mismatch samples
-     - 173.7 mV
-     - 189.2 mV
-     - 193.8 mV
+     - 164.7 mV
+     - 171.7 mV
+     - 183.5 mV
+     - step
+   * - VOUT's mean 180 to 200 us after the wake-up, VIN 1.0 / 1.2 / 1.5 V
+     - 0.8976 / 0.9005 / 0.9027 V
+     - 0.8968 / 0.8998 / 0.9009 V
+     - 0.8982 / 0.9045 / 0.9118 V
      - step
    * - Overshoot and re-entry after a release
-     - 114.5 mV, 30.6 us
-     - 100.4 mV, 27.5 us
-     - 119.1 mV, 31.9 us
+     - 123.8 mV, 32.0 us
+     - 103.9 mV, 27.0 us
+     - 128.4 mV, 33.5 us
      - step
    * - The same, worst of 30 mismatch samples
-     - 125.7 mV, 35.5 us
-     - 109.9 mV, 28.6 us
-     - 128.4 mV, 79.4 us
+     - 134.1 mV, 86.0 us
+     - 114.8 mV, 27.9 us
+     - 137.2 mV, 83.5 us
      - step
    * - VIN - NW back within 5 mV after the 200 to 1 uA release
      -
-     - 69.3 us
+     - 69.2 us
      -
      - step
    * - VOUT 400 us after a 100 us VIN ramp
-     - 0.9086 V
-     - 0.9069 V
-     - 0.9170 V
+     - 0.9091 V
+     - 0.9072 V
+     - 0.9182 V
      - startup
    * - VOUT after a 100 ms VIN ramp
-     - 0.9086 V
-     - 0.9069 V
-     - 0.9170 V
+     - 0.9091 V
+     - 0.9072 V
+     - 0.9182 V
      - startslow
    * - Quiescent current, 1.2 V, no load
-     - 1.099 uA
+     - 1.101 uA
      -
      -
      - iq
    * - Ground current, 70 C, 1.0 V, 200 uA
-     - 2.90 uA
-     - 2.72 uA
-     - 3.32 uA
+     - 3.47 uA
+     - 3.26 uA
+     - 4.01 uA
      - ignd
    * - PSRR at 1 kHz, 100 uA
-     - 45.5 dB
-     - 21.7 dB
-     - 42.3 dB
+     - 45.1 dB
+     - 22.2 dB
+     - 42.0 dB
      - psrr
    * - Mean less 3 sigma of VOUT, 30 samples, ss, 0 C, 1.0 V, 200 uA
      -
-     - 0.8804 V
+     - 0.8791 V
      -
      - mc
    * - Drive available at that point
      -
-     - 990 uA
+     - 1000 uA
      -
      - mc
    * - Array junction current past the drive limit, 1.0 V, 70 C
      - 14.0 nA
-     - 21.8 nA
-     - 6.6 nA
+     - 21.9 nA
+     - 6.7 nA
      - well
 
-Every sample of the step bench settles at every point in the 90 mismatch runs. One sample at
-fast re-enters the window at 79.4 us after the 200 to 1 uA release (section Gate paths), and the
-loop with a path held on misses its own row at 1 and 200 uA. Both are listed open. The PSRR at
-the slow corner misses the 30 dB stretch limit. At ss, 1.0 V and 100 uA the gate sits near its
-floor and the loop gain at 1 kHz is low. The quiescent current rose from 0.88 to 1.10 uA with
-the 1 uA base tail.
+Every sample of the step bench settles at every point in the 90 mismatch runs, and the
+wake-up settles inside the window at VIN 1.0, 1.2 and 1.5 V on every corner. Three samples (typ
+sample 6, fast samples 6 and 13) re-enter the window 75.0 to 86.0 us after the 200 to 1 uA
+release (section Gate paths), and the loop with a path held on misses its own row at 1 uA and,
+with the up path, at 200 uA at typ and fast. Both are listed open. The PSRR at the slow corner
+misses the 30 dB stretch limit. At ss, 1.0 V and 100 uA the gate sits near its floor and the
+loop gain at 1 kHz is low. The ground current rose by 0.55 to 0.7 uA with the zero tracking's
+copy and bias.
 
 Poles at typical
 ----------------
@@ -394,10 +450,12 @@ well is idle, which is every load at typical.
 Loop outside CI
 ---------------
 
-The loop bench was also run at the loads where the gate and well paths hand over, with
-``signoff sim signoff/bunlo.toml loop --at iload=...`` (schematic).
+The loop bench was also run at the loads where the gate and well paths hand over and the
+tracking Miller resistor moves, with ``signoff sim signoff/bunlo.toml loop --corner slow --at
+iload=0,1e-5,1e-4,1.5e-4`` and ``--corner typ,fast --at iload=1e-5,5e-5`` (extracted core,
+2026-12-26).
 
-.. list-table:: Phase margin and crossover outside CI (schematic)
+.. list-table:: Phase margin and crossover outside CI (extracted core)
    :header-rows: 1
 
    * - Corner
@@ -407,34 +465,44 @@ The loop bench was also run at the loads where the gate and well paths hand over
      - Gain margin
    * - slow
      - no load
-     - 53.5 deg
-     - 1.4 kHz
-     - 16.8 dB
+     - 51.6 deg
+     - 1.6 kHz
+     - 17.4 dB
    * - slow
      - 10 uA
-     - 60.7 deg
-     - 49 kHz
-     - 18.7 dB
+     - 66.0 deg
+     - 60 kHz
+     - 20.3 dB
    * - slow
      - 100 uA
-     - 99.8 deg
-     - 154 kHz
-     - 22.4 dB
+     - 55.1 deg
+     - 62 kHz
+     - 33.0 dB
    * - slow
      - 150 uA
-     - 58.5 deg
-     - 173 kHz
-     - 23.4 dB
+     - 59.0 deg
+     - 146 kHz
+     - 14.4 dB
    * - typ
      - 10 uA
-     - 57.3 deg
-     - 44 kHz
-     - 18.3 dB
+     - 64.6 deg
+     - 52 kHz
+     - 20.4 dB
+   * - typ
+     - 50 uA
+     - 69.3 deg
+     - 223 kHz
+     - 15.3 dB
    * - fast
      - 10 uA
-     - 63.3 deg
-     - 29 kHz
-     - 21.8 dB
+     - 70.3 deg
+     - 34 kHz
+     - 24.7 dB
+   * - fast
+     - 50 uA
+     - 87.9 deg
+     - 125 kHz
+     - 18.0 dB
 
 Operating point
 ---------------
@@ -458,9 +526,11 @@ Crossings
 
 Each block's benches were run once at the crossings of the specification's ranges with ``make
 crossings`` (``signoff sim crossings/bunlo_crossings.toml typ reg step loop startup well
-sinkloop selftest`` at the seven corners below, extracted core). The configuration includes
-``signoff/bunlo.toml`` and adds the crossing corners. Rows with mismatch samples ran their 30
-samples at each crossing, and the well bench kept its own VIN 1.0 V and 0 and 70 C.
+sinkloop selftest`` at the eight corners below, extracted core, 2026-12-26, 22 minutes on 8
+cores). The configuration includes ``signoff/bunlo.toml`` and adds the crossing corners. Rows
+with mismatch samples ran their 30 samples at each crossing, the well bench kept its own VIN
+1.0 V and 0 and 70 C, and the wake-up row ran the step bench at VIN 1.0, 1.2 and 1.5 V at each
+crossing, so the step figures of the two ss, 70 C crossings are the same.
 
 .. list-table:: Crossings (make crossings, extracted core)
    :header-rows: 1
@@ -470,70 +540,83 @@ samples at each crossing, and the well bench kept its own VIN 1.0 V and 0 and 70
      - PM 1 uA / 200 uA
      - Undershoot
      - Release
+     - Wake-up dip; VOUT after it, VIN 1.0 to 1.5 V
      - Self-test, sink
-     - Release, 30 samples
+     - 30 samples: worst wake-up dip; late re-entries
 
    * - ss, 0 C, 1.0 V (slow)
-     - 0.9000 to 0.9072 V
-     - 49.4 / 59.8 deg
-     - 107.6 mV
-     - 99.4 mV, 23.5 us
+     - 0.8968 to 0.9077 V
+     - 49.2 / 72.0 deg
+     - 71.6 mV
+     - 104.0 mV, 27.0 us
+     - 156.2 mV; 0.8968 to 0.9009 V
+     - PASS in 87, 169.3 uA
+     - 171.7 mV; 0 of 30 late (within 27.9 us)
+   * - ss, 0 C, 1.5 V
+     - 0.8968 to 0.9077 V
+     - 56.1 / 99.2 deg
+     - 68.3 mV
+     - 117.2 mV, 34.8 us
+     - 130.3 mV; 0.8968 to 0.9009 V
      - PASS in 87, 169.4 uA
-     - 6 of 30 unsettled
-   * - ff, 70 C, 1.0 V
-     - 0.9094 to 0.9164 V
-     - 57.6 / 98.7 deg
-     - 126.7 mV
-     - 94.3 mV, 12.5 us
-     - PASS in 87, 219.6 uA
-     - 1 of 30 unsettled
-   * - ff, 0 C, 1.5 V
-     - 0.9025 to 0.9093 V
-     - 62.6 / 75.3 deg
-     - 102.4 mV
-     - 158.9 mV, 24.1 us
-     - PASS in 87, 225.8 uA
-     - 2 of 30 unsettled
+     - 159.8 mV; 0 of 30 late (within 40.9 us)
    * - ss, 70 C, 1.0 V
-     - 0.9007 to 0.9089 V
-     - 57.1 / 83.9 deg
-     - 129.2 mV
-     - 102.9 mV, 18.1 us
+     - 0.8959 to 0.9110 V
+     - 66.0 / 95.8 deg
+     - 72.4 mV
+     - 106.4 mV, 27.4 us
+     - 149.0 mV; 0.8959 to 0.9012 V
      - PASS in 87, 164.1 uA
-     - 2 of 30 unsettled
+     - 165.3 mV; 0 of 30 late (within 28.5 us)
    * - ss, 70 C, 1.5 V
-     - 0.9007 to 0.9089 V
-     - 63.7 / 73.9 deg
-     - 130.2 mV
-     - 192.8 mV, 31.4 us
+     - 0.8959 to 0.9110 V
+     - 72.9 / 99.9 deg
+     - 71.7 mV
+     - 126.3 mV, 38.3 us
+     - 141.0 mV; 0.8959 to 0.9012 V
      - PASS in 87, 164.1 uA
-     - 2 of 30 unsettled
+     - 156.9 mV; 0 of 30 late (within 44.1 us)
+   * - ff, 70 C, 1.0 V
+     - 0.8982 to 0.9182 V
+     - 48.9 / 90.3 deg
+     - 78.5 mV
+     - 106.9 mV, 21.4 us
+     - 171.3 mV; 0.8982 to 0.9118 V
+     - PASS in 87, 219.4 uA
+     - 189.1 mV; 1 of 30 late (up to 69.6 us)
+   * - ff, 0 C, 1.5 V
+     - 0.8985 to 0.9100 V
+     - 62.6 / 89.8 deg
+     - 70.9 mV
+     - 118.3 mV, 28.6 us
+     - 144.3 mV; 0.8985 to 0.9046 V
+     - PASS in 87, 225.8 uA
+     - 161.2 mV; 1 of 30 late (up to 76.1 us)
    * - ss, 0 C, 1.0 V, res and cap low
-     - 0.8997 to 0.9073 V
-     - 46.0 / 45.2 deg
-     - 102.6 mV
-     - 99.5 mV, 15.1 us
+     - 0.8942 to 0.9078 V
+     - 45.8 / 119.9 deg
+     - 70.8 mV
+     - 107.1 mV, 20.0 us
+     - 155.5 mV; 0.8942 to 0.9025 V
      - PASS in 87, 225.3 uA
-     - 6 of 30 unsettled
+     - 168.0 mV; 1 of 30 late (up to 60.0 us)
    * - ff, 70 C, 1.5 V, res and cap high
-     - 0.9082 to 0.9157 V
-     - 69.6 / 99.1 deg
-     - 132.3 mV
-     - 165.6 mV, 36.1 us
+     - 0.8987 to 0.9170 V
+     - 52.8 / 96.7 deg
+     - 79.3 mV
+     - 136.1 mV, 45.6 us
+     - 174.7 mV; 0.8987 to 0.9040 V
      - PASS in 87, 164.7 uA
-     - **re-entry up to 67.6 us**
+     - 194.5 mV; 1 of 30 late (up to 115.4 us)
 
-The reg bench sweeps VIN itself, so its range is the same at the two ss, 70 C crossings. Start-up
-gave 0.906 to 0.924 V everywhere, and the sink follower 74.5 to 80.8 deg with 7.4 to 9.4 us of
-settling. The well rows gave the same pattern as at the locked corners, with the array junction
-at 0.252 uA worst (ss with low passives, 70 C) and the clamp 17.5 mV past its reference there.
-
-The first crossings run, with Rz at 29 kOhm, gave 44.9 and 42.1 deg at ss, 0 C, 1.0 V with res
-and cap low. Rz is now about 40 kOhm (see the design failures, section Loop margin at ss with
-low passives), which gives the 46.0 and 45.2 deg above. The gain margin at ff, 0 C, 1.5 V and
-200 uA is then 9.8 dB. One case misses and is listed in the pending list. The release falls
-into a cycle or settles slowly in some mismatch samples at every crossing but the fast one with
-high passives, where re-entry takes up to 67.6 us.
+The reg bench sweeps VIN itself, so its range is the same at the two ss, 70 C and the two ss,
+0 C crossings. Every row holds at every crossing but the release row under mismatch: 4 of the
+240 draws re-enter late, up to 115.4 us at ff, 70 C, 1.5 V with high passives, where the
+nominal release also takes 45.6 us. The thinnest margins are the 1 uA phase margin with low
+passives (45.8 deg), the wake-up dip in the worst draw with high passives at ff (194.5 mV) and
+the forward bias at 100 uA there at 0 C (4.92 mV against 5 mV). Start-up gave 0.907 to
+0.917 V, the sink follower 74.5 to 80.8 deg with 7.4 to 9.4 us of settling, and the array
+junction 21.9 nA at most (ss, 70 C, 1.0 V).
 
 Layout
 ------
@@ -570,9 +653,12 @@ density fill is drawn and antenna rules are not run.
 Open points
 -----------
 
-- One of 30 mismatch samples at fast re-enters the window 79.4 us after the 200 to 1 uA release,
-  during the rebound after the catch (own row reentry_mc, section Gate paths).
-- With a gate path held on the loop keeps 45 deg at 10 uA only (own row pm_active).
-- The wake-up dip under mismatch reaches 193.8 mV at fast, 6 mV inside its limit.
-- The slow corner's phase margin at 1 uA is 48.3 deg, under the 55 deg aim.
-- PSRR at the slow corner is 21.7 dB, under the 30 dB stretch limit.
+- Three of 90 mismatch samples re-enter the window 75.0 to 86.0 us after the 200 to 1 uA
+  release, during the rebound after the catch (own row reentry_mc, section Gate paths).
+- With a gate path held on the loop keeps 45 deg at 10 uA, and at 200 uA with the down path,
+  but not at 1 uA or with the up path at 200 uA at typ and fast (own row pm_active).
+- After the wake-up at ss with VIN 1.2 V and above VOUT rings for 3 to 6 us while it recovers,
+  up to 7 us in the worst draw (section Gate paths).
+- The slow corner's phase margin at 1 uA is 49.2 deg, under the 55 deg aim.
+- The ground current at fast is 4.01 uA of its 5 uA limit.
+- PSRR at the slow corner is 22.2 dB, under the 30 dB stretch limit.

@@ -44,7 +44,7 @@ a SystemVerilog self-test controller that steps the sink through its codes and r
 | Block | File | Content |
 |---|---|---|
 | bunlo_core | circuits/bunlo_core.sp, layout/bunlo_core.tcl | pass array, drive replica and sense copy, well-bias generator with resistive pull-up and floor detector, diode-replica clamp with steering pair; drawn |
-| bunlo_ota | circuits/bunlo_ota.sp | lvt-input 5T OTA, bias with start-up, gate driver, Miller capacitor, class-B down and up gate paths |
+| bunlo_ota | circuits/bunlo_ota.sp | lvt-input 5T OTA, bias with start-up, gate driver, Miller capacitor with a resistor that tracks the load, class-B down and up gate paths |
 | bunlo_divider | circuits/bunlo_divider.sp | 3:1 res_xhigh_po divider with dummies and a feed-forward MIM |
 | bunlo_sink | circuits/bunlo_sink.sp | binary nfet load sink, unit current from REF |
 | bunlo_window | circuits/bunlo_window.sp | two continuous-time comparators with hysteresis |
@@ -66,7 +66,7 @@ steering pair. The picture is made from the GDS by `layout/plot.py` (`make layou
 ## Results
 
 Every figure below comes from one `signoff run signoff/bunlo.toml` (sign-off version 1.6c) on
-2026-12-25, with `bunlo_core` simulated from its drawn layout (extracted, capacitance only) and
+2026-12-26, with `bunlo_core` simulated from its drawn layout (extracted, capacitance only) and
 the other blocks from their schematics. Sign-off's netlist column says "schematic" for such a
 mix; the runs' `cells.spice` hold the extracted core. The model row compares the Verilog-A model
 with the transistors, and the controller rows come from its RTL and its routed netlist. Corners:
@@ -75,49 +75,55 @@ the same run, with every row and its plots, into [doc/datasheet.rst](doc/datashe
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| VOUT at 1.2 V, 100 uA | 0.855 to 0.945 V | 0.9036 V | | | met |
-| Lowest VOUT, VIN 1.0 to 1.5 V, 1 to 200 uA | at least 0.855 V | 0.8974 V | 0.8968 V | 0.8970 V | met |
-| Highest VOUT, same sweep | at most 0.945 V | 0.9090 V | 0.9074 V | 0.9170 V | met |
-| Mean less 3 sigma of VOUT, 30 samples, 1.0 V, 200 uA | at least 0.85 V | | 0.8804 V | | met, extracted core |
-| Quiescent current, 1.2 V, no load | at most 2.5 uA | 1.099 uA | | | met |
-| Ground current, 70 C, 1.0 V, 200 uA | at most 5 uA | 2.90 uA | 2.72 uA | 3.32 uA | met, extracted core (also in `signoff/bunlo_core.toml`) |
-| Undershoot, 10 to 100 uA in 1 us | at most 200 mV | 77 mV | 78 mV | 84 mV | met |
-| Phase margin at 1 uA | at least 45 deg | 54.1 deg | 48.3 deg | 49.0 deg | met |
-| Phase margin at 200 uA | at least 45 deg | 80.2 deg | 72.0 deg | 129.6 deg | met |
-| VOUT at 400 us, VIN ramped from 0 in 100 us | 0.855 to 0.945 V | 0.9086 V | 0.9069 V | 0.9170 V | met |
+| VOUT at 1.2 V, 100 uA | 0.855 to 0.945 V | 0.9039 V | | | met |
+| Lowest VOUT, VIN 1.0 to 1.5 V, 1 to 200 uA, each load from its own operating point | at least 0.855 V | 0.8976 V | 0.8968 V | 0.8982 V | met |
+| Highest VOUT, same sweep | at most 0.945 V | 0.9096 V | 0.9077 V | 0.9182 V | met |
+| Mean less 3 sigma of VOUT, 30 samples, 1.0 V, 200 uA | at least 0.85 V | | 0.8791 V | | met, extracted core |
+| Quiescent current, 1.2 V, no load | at most 2.5 uA | 1.101 uA | | | met |
+| Ground current, 70 C, 1.0 V, 200 uA | at most 5 uA | 3.47 uA | 3.26 uA | 4.01 uA | met, extracted core (also in `signoff/bunlo_core.toml`) |
+| Undershoot, 10 to 100 uA in 1 us | at most 200 mV | 72 mV | 72 mV | 78 mV | met |
+| Phase margin at 1 uA | at least 45 deg | 55.5 deg | 49.2 deg | 50.4 deg | met |
+| Phase margin at 200 uA | at least 45 deg | 66.9 deg | 72.0 deg | 103.2 deg | met |
+| VOUT at 400 us, VIN ramped from 0 in 100 us | 0.855 to 0.945 V | 0.9091 V | 0.9072 V | 0.9182 V | met |
 | Self-test PASS | 1 | 1 | 1 | 1 | met |
 | Clocks from TM to PASS | at most 100 | 87 | 87 | 87 | met |
-| PSRR at 1 kHz, 100 uA (stretch) | at least 30 dB | 45.5 dB | 21.7 dB | 42.3 dB | missed at slow |
-| Model against transistors on undershoot | at most 20 % | 1.0 % | 4.9 % | 5.5 % | met (model) |
+| PSRR at 1 kHz, 100 uA (stretch) | at least 30 dB | 45.1 dB | 22.2 dB | 42.0 dB | missed at slow |
+| Model against transistors on undershoot | at most 20 % | 0.1 % | 3.9 % | 8.1 % | met (model) |
 | Failed checks of the controller bench | 0 | 0 of 42 tests | | | met (RTL) |
 | Unknown controller outputs after reset | 0 | 0 | | | met (RTL) |
 | Routing violations of the controller | 0 | 0 | | | met (routed) |
 | Worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 7997 ns, 0.102 ns | | | met (routed) |
 
+The regulation rows take each load and VIN from its own operating point. VOUT after a load step
+is held by the step bench's rows below: after a 1 to 200 uA wake-up with a 1 us edge it comes
+back into the window at VIN 1.0, 1.2 and 1.5 V on every corner (own row wake_vout).
+
 Our own rows, from the same run (mismatch rows: 30 samples at each corner, worst sample shown):
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| Undershoot on the 1 to 200 uA wake-up step in 1 us | at most 200 mV | 152 mV | 167 mV | 170 mV | met |
-| The same, 30 mismatch samples | at most 200 mV | 174 mV | 189 mV | 194 mV | met |
-| Overshoot after 100 to 10 and 200 to 1 uA releases | at most 200 mV | 114 mV | 100 mV | 119 mV | met |
-| The same, 30 mismatch samples | at most 200 mV | 126 mV | 110 mV | 128 mV | met |
-| Time to re-enter the window after those releases | at most 50 us | 30.6 us | 27.5 us | 31.9 us | met |
-| The same, 30 mismatch samples | at most 50 us | 35.5 us | 28.6 us | 79.4 us | missed at fast, 1 of 30 |
-| Time for VIN - NW to come within 5 mV after the 200 to 1 uA release | at most 100 us | | 69.3 us | | met |
-| Phase margin with a gate path held on, 1, 10 and 200 uA | at least 45 deg | -51.0 deg | 9.5 deg | -36.7 deg | missed at 1 and 200 uA |
-| VOUT after a 100 ms VIN ramp from the zero-current state | 0.855 to 0.945 V | 0.9086 V | 0.9069 V | 0.9170 V | met |
-| Drive available at 1.0 V, 200 uA point | at least 400 uA | | 990 uA | | met |
+| Undershoot on the 1 to 200 uA wake-up step in 1 us | at most 200 mV | 148 mV | 156 mV | 165 mV | met |
+| The same, 30 mismatch samples | at most 200 mV | 165 mV | 172 mV | 184 mV | met |
+| VOUT's mean 180 to 200 us after that wake-up, VIN 1.0, 1.2 and 1.5 V | 0.855 to 0.945 V | 0.8976 to 0.9027 V | 0.8968 to 0.9009 V | 0.8982 to 0.9118 V | met |
+| Overshoot after 100 to 10 and 200 to 1 uA releases | at most 200 mV | 124 mV | 104 mV | 128 mV | met |
+| The same, 30 mismatch samples | at most 200 mV | 134 mV | 115 mV | 137 mV | met |
+| Time to re-enter the window after those releases | at most 50 us | 32.0 us | 27.0 us | 33.5 us | met |
+| The same, 30 mismatch samples | at most 50 us | 86.0 us | 27.9 us | 83.5 us | missed at typ, 1 of 30, and fast, 2 of 30 |
+| Time for VIN - NW to come within 5 mV after the 200 to 1 uA release | at most 100 us | | 69.2 us | | met |
+| Phase margin with a gate path held on, 1, 10 and 200 uA | at least 45 deg | 17.8 deg | 21.6 deg | 14.8 deg | missed at 1 uA, and at 200 uA at typ and fast |
+| VOUT after a 100 ms VIN ramp from the zero-current state | 0.855 to 0.945 V | 0.9091 V | 0.9072 V | 0.9182 V | met |
+| Drive available at 1.0 V, 200 uA point | at least 400 uA | | 1000 uA | | met |
 | Load-sink current at code 15 | 150 (slow) to 250 (fast) uA | | 169.4 uA | 219.6 uA | met |
 | Sink follower phase margin | at least 45 deg | 77.5 deg | 80.6 deg | 77.3 deg | met |
 | Sink follower settling after VTEST powers up | at most 20 us | 8.0 us | 9.4 us | 8.7 us | met |
-| Forward bias at 1 to 100 uA, VIN 1.0 V, 0 and 70 C | at most 5 mV | 0.05 mV | 1.51 mV | 0.05 mV | met |
+| Forward bias at 1 to 100 uA, VIN 1.0 V, 0 and 70 C | at most 5 mV | 0.05 mV | 1.89 mV | 0.05 mV | met |
 | Array junction current to 2 mA, VIN 1.0 V, 0 and 70 C | at most 0.3 uA | 0.014 uA | 0.022 uA | 0.007 uA | met |
-| NW past the clamp reference, same sweep | at most 0 mV | -105 mV | -78 mV | -145 mV | met |
+| NW past the clamp reference, same sweep | at most 0 mV | -105 mV | -78 mV | -144 mV | met |
 
 The two missed own rows are listed in `signoff/pending` with their reasons, and so is the PSRR
-stretch row. With a gate path held on by a DC current, the loop keeps 70 to 99 deg at 10 uA
-but not at 1 and 200 uA (see the regulator notes, section Gate paths). `signoff run
+stretch row. With a gate path held on by a DC current, the loop keeps 68 to 79 deg at 10 uA and
+122 to 149 deg with the down path at 200 uA, but not at 1 uA or with the up path at 200 uA at
+typ and fast (see the regulator notes, section Gate paths). `signoff run
 signoff/bunlo_core.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match, its ground-current
 row met on the extracted core, and the layout fault caught. The routed controller takes
 2477 um2 of core area with 128 cells (flow bench). The crossings of process, supply and
@@ -141,7 +147,7 @@ install the Python packages.
 | `make startslow` | start-up on a 100 ms VIN ramp at the three corners |
 | `make layout` | draws `bunlo_core` with Magic into build/layout/bunlo_core.gds |
 | `make pex` | draws and extracts the core, then runs typ, step and loop on it at typical |
-| `make crossings` | each block's benches at the crossings of the specification's ranges (outside CI, about 17 minutes on 8 cores) |
+| `make crossings` | each block's benches at the crossings of the specification's ranges (outside CI, about 22 minutes on 8 cores) |
 | `make model CORNER=tt` | fits the Verilog-A model from block runs at one corner and compares its load step with the transistors' |
 | `make rtl-bench`, `make reset-bench` | the controller's cocotb bench and its reset test in Icarus |
 | `make flow` | the controller through the stock OpenROAD flow (sky130hd), 100 kHz, slow and fast Liberty |
@@ -163,7 +169,13 @@ checked and extracted and every regulator bench simulating the extracted core, t
 model fitted at each corner, the controller's bench, reset test and flow, four planted faults
 and the datasheet. The gate drive and the well generator hold no state: two class-B gate paths
 take the wake-up and the release, and the well has a resistive pull-up, a floor-gated pull-down
-and a steering clamp. `signoff run signoff/bunlo.toml` ends SIGNOFF OPEN because two own rows
-are missed: one of 30 mismatch samples at fast re-enters the window late after the release
-(`reentry_mc`), and the loop has too little margin with a gate path held on at 1 and 200 uA
-(`pm_active`). `signoff/pending` lists them, with the PSRR stretch row.
+and a steering clamp. The Miller resistor tracks the load, so the gate paths settle at heavy
+load, and after a wake-up VOUT comes back into the window at every VIN. It rings for 3 to 6 us
+while it recovers at ss with VIN 1.2 V and above.
+
+`signoff run signoff/bunlo.toml` ends SIGNOFF OPEN because two own rows are missed: three of 90
+mismatch samples re-enter the window late after the release (`reentry_mc`), and the loop has too
+little margin with a gate path held on at 1 uA, and with the up path at 200 uA at typ and fast
+(`pm_active`).
+`signoff/pending` lists them, with the PSRR stretch row and the divider, sink and window
+comparator, which are not drawn yet.
