@@ -36,6 +36,7 @@ RTL_BENCHES = ("rtl", "reset")
 FLOW_BENCHES = ("flow",)
 TEST_BENCHES = ("selftest", "sinkloop")
 LOGIC_BENCHES = RTL_BENCHES + FLOW_BENCHES
+WAKE_ROW = "wake_vout"  # VOUT after the 1 to 200 uA wake-up, the case the regulation rows do not step into
 
 # the core is named by its role in tags and text
 CELL_ROLES = {"bunlo_core": "core"}
@@ -85,12 +86,13 @@ CONTROLLER_PINS = {
 # Each is printed only while its row is unmet or its item stands in the pending list.
 
 ROW_NOTES = {
-    "reentry_mc": "The sample that misses has a light-load VOUT about 10 mV above the typical one. After the "
-                  "release G stops above its light-load level, the driver catches VOUT about 25 mV low and pulls "
-                  "G past that level, and VOUT rebounds about 30 mV above its own level before the up path, "
-                  "near its edge, lifts G again.",
+    "reentry_mc": "The samples that miss have a light-load VOUT 10 to 15 mV above their corner's typical one. "
+                  "After the release G stops above its light-load level, the driver catches VOUT 30 to 40 mV "
+                  "low and pulls G past that level, and VOUT rebounds about 20 mV above its own level before "
+                  "the up path, near its edge, lifts G again.",
     "pm_active": "A path that conducts at 1 uA crosses above the output pole, which lies near 6 to 13 kHz at that "
-                 "load, and at 200 uA the paths' gain meets Rz and the pass array's transconductance. Idle, the "
+                 "load. At 200 uA the down path keeps its margin with the Miller resistor that tracks the load, "
+                 "while the up path's expanded gain still meets what is left of Rz and the pass array. Idle, the "
                  "loop keeps its margin at every load (row ``pm``).",
     "psrr": "At ss, 1.0 V and 100 uA the pass gate sits near its floor, so the loop has little gain left "
             "at 1 kHz.",
@@ -536,6 +538,9 @@ def condition_words(condition):
 
 def condition_text(row, condition, conditions=None):
     words = [about_parts(row)[1]] if about_parts(row)[1] else []
+    # the reg bench settles every load and VIN from its own operating point, never after a step
+    if row.bench == "reg":
+        words.append("each load from its own operating point")
     words += condition_words(distinct(condition, conditions or [condition]))
     if row.samples:
         if row.statistic == "3sigma":
@@ -548,6 +553,23 @@ def condition_text(row, condition, conditions=None):
     if row.corners and set(row.corners) != set(CORNERS):
         words.append(", ".join(row.corners) + " only")
     return ", ".join(words)
+
+
+def wake_sentence(lines):
+    """What the wake-up row says of VOUT after a 1 to 200 uA step, met or failing."""
+    wake = [line for line in lines if line.row.name == WAKE_ROW]
+    if not wake:
+        return ""
+    vins = sorted({f"{float(value):.1f}" for line in wake for key, value in line.condition if key == "vdd"})
+    at = f" at VIN {', '.join(vins[:-1])} and {vins[-1]} V" if len(vins) > 1 else ""
+    missed = [f"{corner}{' ' + ', '.join(condition_words(line.condition))}" for line in wake
+              for corner in line.missed_at]
+    if not missed and all(line.status.startswith("met") for line in wake):
+        return paragraph(f"After a 1 to 200 uA wake-up with a 1 us edge VOUT comes back into the window on every "
+                         f"corner{at} (row ``{WAKE_ROW}``).")
+    where = ", ".join(missed) if missed else "a run that gave no figure"
+    return paragraph(f"After a 1 to 200 uA wake-up with a 1 us edge VOUT does not come back into the window at "
+                     f"{where} (row ``{WAKE_ROW}``, failing).")
 
 
 def limit_text(row):
@@ -1189,6 +1211,7 @@ class Datasheet:
             "each with its worst figure at each corner.")
         chosen = self.lines_of(run, lines, TEST_BENCHES + MODEL_BENCHES + LOGIC_BENCHES, inside=False)
         text += row_table(f"Electrical characteristics, {run.source}", chosen)
+        text += wake_sentence(chosen)
         text += self.estimates(run)
 
         tag = self.tags.get

@@ -308,3 +308,9 @@ marked as our own.
        wake-up.
      - Miller resistor tracking the load, shunt across Rz, short down mirror.
      - own row wake_vout
+   * - R18
+     - moderate
+     - The documents called regulation met without saying each load starts from its own operating
+       point, and claimed the wake-up settles beyond its runs.
+     - Conditions stated, claims held to their runs.
+     - datasheet; regulator notes

@@ -157,18 +157,48 @@ def test_stretch_row_missed_is_stated(document):
     assert "``psrr`` (PSRR at 1 kHz and 100 uA) is missed (stretch), with 25.10 dB at slow" in " ".join(text.split())
 
 
-def test_failed_row_is_stated_with_its_figure(project, capsys):
+def fail_row(project, name, where, value):
+    """Mark row name failed in the run's report, with value at where in its figures."""
     report = project / "build/signoff/bunlo/report.json"
     data = json.loads(report.read_text())
     for item in data["checks"]["spec"]["items"]:
-        if item["name"] == "well_junction":
+        if item["name"] == name:
             item["status"] = "fail"
     report.write_text(json.dumps(data))
-    rewrite_values(project, lambda rows: [row if row[:2] != ["well_junction", "slow temp=70 vdd=1.0"]
-                                          else row[:2] + ["0.35"] + row[3:] for row in rows])
+    rewrite_values(project, lambda rows: [row if row[:2] != [name, where] else row[:2] + [value] + row[3:]
+                                          for row in rows])
+
+
+def test_failed_row_is_stated_with_its_figure(project, capsys):
+    fail_row(project, "well_junction", "slow temp=70 vdd=1.0", "0.35")
     code, text, err = build(project, capsys)
     assert code == 0, err
     assert "is missed, with 0.3500 uA at slow, 70 C against at most 0.3 uA" in " ".join(text.split())
+
+
+def test_regulation_rows_name_their_own_operating_points(document):
+    code, project, text = document
+    assert code == 0
+    lowest = next(row for row in table(text, "Electrical characteristics") if row["Parameter"].startswith("Lowest VOUT"))
+    assert lowest["Condition"] == "each load from its own operating point"
+    others = [row for row in table(text, "Electrical characteristics") if row["Parameter"].startswith("Undershoot")]
+    assert others and all("own operating point" not in row["Condition"] for row in others)
+
+
+def test_wake_up_met_on_every_corner_is_stated(document):
+    code, project, text = document
+    assert code == 0
+    assert ("After a 1 to 200 uA wake-up with a 1 us edge VOUT comes back into the window on every corner at "
+            "VIN 1.0 and 1.5 V (row ``wake_vout``).") in " ".join(text.split())
+
+
+def test_wake_up_failing_names_where(project, capsys):
+    fail_row(project, "wake_vout", "slow vdd=1.5", "0.784")
+    code, text, err = build(project, capsys)
+    assert code == 0, err
+    assert ("VOUT does not come back into the window at slow VIN 1.5 V (row ``wake_vout``, failing)."
+            in " ".join(text.split()))
+    assert "comes back into the window" not in text
 
 
 def test_open_item_is_stated_and_noise_is_not_invented(document):
@@ -298,8 +328,8 @@ def test_every_row_in_the_fixture_reaches_the_document(document):
     code, project, text = document
     assert code == 0
     results = table(text, "Results")
-    # pm splits by load and well_junction by temperature
-    assert len(results) == len(VALUES) + 2
+    # pm splits by load, well_junction by temperature and wake_vout by VIN
+    assert len(results) == len(VALUES) + 3
 
 
 def test_loop_curve_against_the_closed_form(project):

@@ -119,6 +119,15 @@ reason = "the fast corner's case"
 about = "overshoot after the step bench's releases, every one of 2 mismatch samples (transistors)"
 
 [[spec]]
+name = "wake_vout"
+figure = "step.wake_vout_v"
+min = 0.855
+max = 0.945
+unit = "V"
+at = { vdd = [1.0, 1.5] }
+about = "VOUT's mean over the last 20 us of the 1 to 200 uA wake-up (transistors)"
+
+[[spec]]
 name = "startslow"
 figure = "startslow.vout_v"
 min = 0.855
@@ -162,13 +171,16 @@ VALUES = {
     "flow_setup": [("typ", 2.5)],
     "overshoot_mc": [("fast sample 1", 163.3), ("fast sample 2", 179.8)],
     "startslow": [("typ", 0.9083), ("slow", 0.9067), ("fast", 0.9164)],
+    "wake_vout": [(f"{corner} vdd={vin}", value) for corner, values in
+                  (("typ", (0.8974, 0.9025)), ("slow", (0.8968, 0.9008)), ("fast", (0.8973, 0.9107)))
+                  for vin, value in zip(("1.0", "1.5"), values)],
     "well_junction": [(f"{corner} temp={temp} vdd=1.0", value) for corner, values in
                       (("typ", (0.0086, 0.178)), ("slow", (0.0045, 0.200)), ("fast", (0.014, 0.144)))
                       for temp, value in zip((0, 70), values)],
 }
 
 UNITS = {"vout_min": "V", "undershoot": "mV", "pm": "deg", "startup": "V", "psrr": "dB", "selftest_pass": "",
-         "model_undershoot": "%", "rtl_failures": "", "flow_setup": "", "overshoot_mc": "mV", "startslow": "V",
+         "model_undershoot": "%", "rtl_failures": "", "flow_setup": "", "overshoot_mc": "mV", "startslow": "V", "wake_vout": "V",
          "well_junction": "uA"}
 
 CELLS_WITH_CORE = """* The cells of bench {bench}
