@@ -49,7 +49,7 @@ startslow: setup rtl $(CORE_GDS)
 	$(SIGNOFF) sim $(CONFIG) startslow --corner typ,slow,fast
 
 # Each block's benches at the crossings of the specification's ranges; outside CI
-CROSSINGS := fast_hot_low,fast_cold,slow_hot_low,slow_cold_high,slow_hot_high,slow_passives_low,fast_passives_high,slow
+CROSSINGS := fast_hot_low,fast_cold,slow_hot_low,slow_cold_high,slow_cold_mid,slow_hot_high,slow_passives_low,fast_passives_high,slow
 CROSSING_BENCHES := typ reg step loop startup well sinkloop selftest
 
 crossings: setup rtl $(CORE_GDS)

@@ -93,7 +93,7 @@ ROW_NOTES = {
     "pm_active": "A path that conducts at 1 uA crosses above the output pole, which lies near 6 to 13 kHz at that "
                  "load. At 200 uA the down path keeps its margin with the Miller resistor that tracks the load, "
                  "while the up path's expanded gain still meets what is left of Rz and the pass array. Idle, the "
-                 "loop keeps its margin at every load (row ``pm``).",
+                 "loop keeps its margin at 1 and 200 uA at every VIN (rows ``pm`` and ``pm_vin``).",
     "psrr": "At ss, 1.0 V and 100 uA the pass gate sits near its floor, so the loop has little gain left "
             "at 1 kHz.",
 }

@@ -457,6 +457,35 @@ def fit_compensation(freq, admittance):
     return dict(zip(names, x)), rms
 
 
+def well_branch(freq, p):
+    """Admittance into NW from VIN with the pull-down off: the pull-up and junction, NW's own
+    capacitance, and the compensation plates behind the zero resistor."""
+    omega = 2 * np.pi * freq
+    return p["g_well"] + 1j * omega * p["c_nw"] + 1 / (p["r_well_zero"] + 1 / (1j * omega * p["c_well"]))
+
+
+def fit_well_branch(freq, admittance):
+    """The plates, the zero resistor in series with them and NW's own capacitance."""
+    admittance = np.asarray(admittance)
+    if freq.size < 10 or not np.all(np.isfinite(admittance)) or np.any(admittance == 0):
+        raise ModelError(f"NW: {freq.size} frequencies, or admittances that are zero or not finite")
+    names = ["g_well", "c_nw", "c_well", "r_well_zero"]
+
+    def residual(x):
+        error = (well_branch(freq, dict(zip(names, x))) - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    # the whole capacitance and the conductance from the lowest frequency
+    start = [np.real(admittance[0]), 0.5e-12, np.imag(admittance[0]) / (2 * np.pi * freq[0]), 50e3]
+    if not (start[0] > 0 and start[2] > 0):
+        raise ModelError(f"NW: {start[0]:.3g} S and {start[2]:.3g} F at {freq[0]:.3g} Hz, not a capacitor")
+    x, rms = fit(residual, start, [0.0, 0.0, 1e-14, 1.0], [1e-3, 1e-10, 1e-9, 1e8], "NW plates and zero")
+    check_fit("NW plates and zero", rms, 0.02)
+    found = dict(zip(names, x))
+    del found["g_well"]  # the pull-up and junction have a fit of their own
+    return found, rms
+
+
 def fit_track(copy, conductance, vt):
     """Gain of the tracking device over its bias diode, and the diode's specific current."""
     if np.count_nonzero(conductance > 1e-7) < 5:
@@ -1140,8 +1169,9 @@ def core_parameters(corner):
     data = wave(folder, "core_g_ac.dat", ["i(vg)"])
     parameters["core_c_g"] = capacitance(data.scale, -data["i(vg)"], 1e4, "G in the core")
     data = wave(folder, "core_nw_ac.dat", ["i(vnw)"])
-    parameters["c_well"] = capacitance(data.scale, -data["i(vnw)"], 1e4, "NW")
-    return parameters, {"pass unit": rms_pass, "replica": rms_replica, "sense copy": rms_sense}
+    found, rms_well = fit_well_branch(data.scale, -data["i(vnw)"])
+    parameters.update(found)
+    return parameters, {"pass unit": rms_pass, "replica": rms_replica, "sense copy": rms_sense, "NW plates": rms_well}
 
 
 def gate_levels(corner, parameters):

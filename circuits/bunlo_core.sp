@@ -174,9 +174,14 @@ xsteerclamp2 VIN NA STEER VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9
 
 * WELL PATH COMPENSATION
 * 7.2 pF in four plates of 30 by 30 um
-xcwell1 NW VIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcwell2 NW VIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcwell3 NW VIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcwell4 NW VIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcwell1 NWC VIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcwell2 NWC VIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcwell3 NWC VIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcwell4 NWC VIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* 50 kOhm in series with the plates puts a zero near 440 kHz into the well path. Where the
+* pull-down is partly on (ss, 0 C, VIN 1.1 to 1.4 V at 200 uA) the well path sets the loop's
+* crossover near 200 kHz, and without the zero the margin there fell to 43 deg. 100 kOhm gave
+* the same margin with 4 dB less gain margin.
+xwellzero NW NWC VSS sky130_fd_pr__res_high_po w=0.35 l=49.3
 
 .ends bunlo_core

@@ -314,3 +314,9 @@ marked as our own.
        point, and claimed the wake-up settles beyond its runs.
      - Conditions stated, claims held to their runs.
      - datasheet; regulator notes
+   * - R19
+     - moderate
+     - Loop at 200 uA, ss, 0 C, VIN 1.28 to 1.37 V: 43.4 to 44.5 deg; the benches ran ss at 1.0
+       and 1.5 V only.
+     - 50 kOhm in series with the well plates.
+     - own row pm_vin

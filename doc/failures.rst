@@ -395,9 +395,12 @@ Gate paths: rebound after the release catch
    down-path dead zone of 30 nA instead of 6 nA leaves the small catch to the driver, and the
    sign-off run gave 1 of 90 samples late: 79.4 us at fast, sample 6, against 35.5 us or
    less for the other 89. With the Miller resistor that tracks the load (entry below) the
-   sign-off run gives 3 of 90 late, 75.0 to 86.0 us (typ sample 6, fast samples 6 and 13), and
-   35.4 us or less for the other 87. In 60 scratch draws at fast 3 re-entered late, against 2 of
-   60 with Rz fixed. The row stays open with those figures.
+   sign-off run gave 3 of 90 late, 75.0 to 86.0 us. In 60 scratch draws at fast 3 re-entered
+   late, against 2 of 60 with Rz fixed. The well path's zero resistor (entry Loop margin at
+   200 uA) moved every sample's mismatch draws: three slow draws of the mc bench on the
+   schematic gave VOUT 0.8931 to 0.9012 V before it and 0.8913 to 0.8964 V after, with the same
+   nominal 0.8968 V. With it the sign-off run gives 2 of 90 late, 76.5 and 79.2 us (fast samples
+   16 and 6), and 36.2 us or less for the other 88. The row stays open with those figures.
 
 Gate paths: margin with a path held on
    The loopforce bench holds a path on with a DC current at G (1 uA in, beyond the driver's
@@ -417,8 +420,8 @@ Gate paths: margin with a path held on
    3. A down mirror of 6 or 8 with the cap: 122 to 155 deg at 200 uA, slow and fast, but the
       wake-up dip at fast rose to 209 and 225 mV.
 
-   With the Miller resistor that tracks the load the down path keeps 122 to 149 deg at 200 uA in
-   the sign-off run, and the up path 39.6 to 73.9 deg. The row stays open with its figures at
+   With the Miller resistor that tracks the load the down path keeps 111 to 122 deg at 200 uA in
+   the sign-off run, and the up path 39.7 to 73.9 deg. The row stays open with its figures at
    1 uA and with the up path at 200 uA. The transient rows, which cross these operating points in
    large signal, settle in every sample of the sign-off run, at the three locked corners.
 
@@ -477,6 +480,37 @@ Gate paths: oscillation after the wake-up at ss, VIN 1.2 V and above
    In these scratch runs every condition and every draw settled, and the wake-up dipped 168 mV
    at fast. The own row wake_vout holds VOUT's mean after the wake-up at VIN 1.0, 1.2 and 1.5 V
    on every corner.
+
+Loop margin at 200 uA, ss, 0 C, VIN 1.1 to 1.4 V
+   The idle loop at 200 uA kept 43.4 deg at ss, 0 C, VIN 1.35 V and 43.9 deg at 1.3 V (loop
+   bench, extracted core), with its crossover near 180 kHz, against 72.0 deg at 1.0 V and 99.2
+   deg at 1.5 V. The locked slow corner runs ss at 1.0 V only, and the crossings ran 1.0 and
+   1.5 V, so no bench ran the points between. Row ``pm_vin`` now runs the loop at VIN 1.0 to
+   1.5 V on every corner.
+
+   Cause: between those VIN the gate sits near the driver's cap at 200 uA and the well
+   pull-down is partly on. Above the NW pole the well path's gain is the pull-down's
+   transconductance over the well plates, and it raised the crossover from about 47 kHz (a
+   scratch run with NW held to VIN at AC: 97 deg) to 180 kHz, where the zero of the tracking Rz,
+   11 to 14 kOhm at 200 uA, lends little phase. Without the tracking device the point had
+   65.5 deg.
+
+   Attempts (scratch runs, the loop at ss, 0 C, 200 uA over VIN 1.0 to 1.5 V):
+
+   1. The tracking device at half its width (4/1): 48.2 deg at worst (extracted core), but with a
+      path held on at 200 uA the margin fell from 43.0 to 20.7 deg at typ and from 39.6 to 14.3
+      deg at fast (loopforce bench), far past a tenth of that open row's figure. Not taken.
+   2. The pull-down mirror at half its ratio (1/2): 72.6 deg at worst (schematic), but at VIN
+      1.0 V the pull-down ran out, VOUT stood at 0.887 V at 200 uA and the loop crossed at
+      12 kHz. Not taken.
+   3. A pole in the pull-down, 2 to 8 pF on its mirror node: 69 to 89 deg at 1.35 V, but at
+      1.0 V, where the well path carries the loop, 35, 27 and 21 deg. Not taken.
+   4. A zero in the well path, a resistor in series with the plates: 100 kOhm gave 58.7 deg at
+      worst with 10.8 dB of gain margin, 400 kOhm 11.8 deg, 50 kOhm 58.2 deg with 14.8 dB
+      (schematic).
+
+   The design takes 50 kOhm of high_po between NW and the plates (regulator notes, section
+   Well-bias generator and clamp). Row ``pm_vin`` is met at every corner and VIN (Results).
 
 Booster
    With the gate paths in place the transient booster moved no figure by more than 1 mV

@@ -88,9 +88,17 @@ Well-bias generator and clamp
 An uncapped 1/8 copy of the driver is compared with 0.7 times 1/8 of the driver cap, and the
 excess is mirrored into the clamp's steering pair. The pull-down acts only while a floor
 detector finds G at its floor. About 2 Mohm of res_high_po (12 units) pulls NW back to VIN, and
-7.2 pF of MIM from NW to VIN compensates the well path. With a resistive pull-up VIN - NW is a
-static function of the excess, and NW returns to within 5 mV of VIN 40 to 70 us after the
-excess ends (the 20 nA pull-up of the first cut took about 50 ms).
+7.2 pF of MIM from NW to VIN, behind 50 kOhm of high_po, compensates the well path. With a
+resistive pull-up VIN - NW is a static function of the excess, and NW returns to within 5 mV of
+VIN 40 to 70 us after the excess ends (the 20 nA pull-up of the first cut took about 50 ms).
+
+Above the NW pole, near 10 kHz, the well path's gain is the pull-down's transconductance over
+the plates. At 200 uA with ss, 0 C and VIN 1.1 to 1.4 V the gate sits near the driver's cap and
+the pull-down is partly on, so the well path sets the loop's crossover, near 200 kHz. The
+50 kOhm in series with the plates puts a zero near 440 kHz into the well path, which lifts the
+margin there from 43 to 55 deg at worst (section Results; design failures, Regulator: loop
+margin at 200 uA, ss, 0 C, VIN 1.1 to 1.4 V). Where the pull-down is off the resistor carries
+no signal, and no other row moved.
 
 G has two floors. At ss, 0 C the replica cannot carry the cap current above the node under the
 cap device, and G falls onto that node. At every other corner G stops where the drive replica
@@ -302,34 +310,39 @@ Results
      - 50.4 deg
      - loop
    * - Phase margin at 200 uA
-     - 66.9 deg
-     - 72.0 deg
-     - 103.2 deg
+     - 78.9 deg
+     - 89.8 deg
+     - 103.1 deg
+     - loop
+   * - Phase margin at 1 and 200 uA, VIN 1.0 to 1.5 V
+     - 52.0 to 100.4 deg
+     - 49.2 to 99.2 deg
+     - 47.2 to 103.1 deg
      - loop
    * - Phase margin with a path held on, 1 / 10 / 200 uA
      - 17.8 / 71.5 / 43.0 deg
      - 21.6 / 79.2 / 73.9 deg
-     - 14.8 / 67.6 / 39.6 deg
+     - 14.8 / 67.6 / 39.7 deg
      - loopforce
    * - The same at 200 uA, down path / up path
-     - 148.9 / 43.0 deg
-     - 121.8 / 73.9 deg
-     - 122.3 / 39.6 deg
+     - 111.1 / 43.0 deg
+     - 116.4 / 73.9 deg
+     - 122.3 / 39.7 deg
      - loopforce
    * - Undershoot, 10 to 100 uA
-     - 71.7 mV
      - 71.6 mV
-     - 77.9 mV
+     - 71.4 mV
+     - 77.8 mV
      - step
    * - Wake-up dip, 1 to 200 uA
-     - 147.6 mV
-     - 156.2 mV
-     - 165.2 mV
+     - 147.2 mV
+     - 154.7 mV
+     - 165.0 mV
      - step
    * - The same, worst of 30 mismatch samples
-     - 164.7 mV
-     - 171.7 mV
-     - 183.5 mV
+     - 166.9 mV
+     - 171.5 mV
+     - 190.2 mV
      - step
    * - VOUT's mean 180 to 200 us after the wake-up, VIN 1.0 / 1.2 / 1.5 V
      - 0.8976 / 0.9005 / 0.9027 V
@@ -337,18 +350,18 @@ Results
      - 0.8982 / 0.9045 / 0.9118 V
      - step
    * - Overshoot and re-entry after a release
-     - 123.8 mV, 32.0 us
+     - 123.6 mV, 32.0 us
      - 103.9 mV, 27.0 us
      - 128.4 mV, 33.5 us
      - step
    * - The same, worst of 30 mismatch samples
-     - 134.1 mV, 86.0 us
-     - 114.8 mV, 27.9 us
-     - 137.2 mV, 83.5 us
+     - 130.3 mV, 36.2 us
+     - 112.9 mV, 27.7 us
+     - 134.8 mV, 79.2 us
      - step
    * - VIN - NW back within 5 mV after the 200 to 1 uA release
      -
-     - 69.2 us
+     - 70.1 us
      -
      - step
    * - VOUT 400 us after a 100 us VIN ramp
@@ -378,7 +391,7 @@ Results
      - psrr
    * - Mean less 3 sigma of VOUT, 30 samples, ss, 0 C, 1.0 V, 200 uA
      -
-     - 0.8791 V
+     - 0.8784 V
      -
      - mc
    * - Drive available at that point
@@ -393,12 +406,20 @@ Results
      - well
 
 Every sample of the step bench settles at every point in the 90 mismatch runs, and the
-wake-up settles inside the window at VIN 1.0, 1.2 and 1.5 V on every corner. Three samples (typ
-sample 6, fast samples 6 and 13) re-enter the window 75.0 to 86.0 us after the 200 to 1 uA
-release (section Gate paths), and the loop with a path held on misses its own row at 1 uA and,
-with the up path, at 200 uA at typ and fast. Both are listed open. The PSRR at the slow corner
+wake-up settles inside the window at VIN 1.0, 1.2 and 1.5 V on every corner. Two samples (fast
+samples 6 and 16) re-enter the window 79.2 and 76.5 us after the 200 to 1 uA release (section
+Gate paths), and the loop with a path held on misses its own row at 1 uA and, with the up path,
+at 200 uA at typ and fast. Both are listed open. The PSRR at the slow corner
 misses the 30 dB stretch limit. At ss, 1.0 V and 100 uA the gate sits near its floor and the
-loop gain at 1 kHz is low. The ground current rose by 0.55 to 0.7 uA with the zero tracking's
+loop gain at 1 kHz is low.
+
+The own row ``pm_vin`` runs the loop bench at 1 and 200 uA with VIN 1.0, 1.1, 1.2, 1.3, 1.35,
+1.4 and 1.5 V on every corner. Its least figure is 47.2 deg at fast, 1 uA, 1.1 V. At 200 uA
+the slow corner gives 89.8, 68.8, 62.7, 57.3, 55.1, 55.7 and 99.2 deg over those VIN, where
+the well pull-down is partly on from 1.1 to 1.4 V (section Well-bias generator and clamp).
+Scratch loop runs at ss, 0 C, 200 uA (extracted core, not kept) gave 54.7 to 59.9 deg at VIN
+1.25, 1.28, 1.33 and 1.37 V, 55.3 to 56.7 deg at 190 uA, and 55.9 and 57.2 deg at 10 and 20 C
+with VIN 1.35 V. The ground current rose by 0.55 to 0.7 uA with the zero tracking's
 copy and bias.
 
 Poles at typical
@@ -526,11 +547,13 @@ Crossings
 
 Each block's benches were run once at the crossings of the specification's ranges with ``make
 crossings`` (``signoff sim crossings/bunlo_crossings.toml typ reg step loop startup well
-sinkloop selftest`` at the eight corners below, extracted core, 2026-12-26, 22 minutes on 8
+sinkloop selftest`` at the nine corners below, extracted core, 2026-12-26, 60 minutes on 8
 cores). The configuration includes ``signoff/bunlo.toml`` and adds the crossing corners. Rows
 with mismatch samples ran their 30 samples at each crossing, the well bench kept its own VIN
 1.0 V and 0 and 70 C, and the wake-up row ran the step bench at VIN 1.0, 1.2 and 1.5 V at each
-crossing, so the step figures of the two ss, 70 C crossings are the same.
+crossing, so the step figures of the two ss, 70 C crossings are the same. Row ``pm_vin`` ran
+the loop at VIN 1.0 to 1.5 V at each crossing's process, temperature and passives, so the
+three ss, 0 C crossings with high passives share its figures.
 
 .. list-table:: Crossings (make crossings, extracted core)
    :header-rows: 1
@@ -538,6 +561,7 @@ crossing, so the step figures of the two ss, 70 C crossings are the same.
    * - Crossing
      - VOUT range (reg)
      - PM 1 uA / 200 uA
+     - PM over VIN 1.0 to 1.5 V, least at 1 / 200 uA
      - Undershoot
      - Release
      - Wake-up dip; VOUT after it, VIN 1.0 to 1.5 V
@@ -546,77 +570,99 @@ crossing, so the step figures of the two ss, 70 C crossings are the same.
 
    * - ss, 0 C, 1.0 V (slow)
      - 0.8968 to 0.9077 V
-     - 49.2 / 72.0 deg
-     - 71.6 mV
-     - 104.0 mV, 27.0 us
-     - 156.2 mV; 0.8968 to 0.9009 V
-     - PASS in 87, 169.3 uA
-     - 171.7 mV; 0 of 30 late (within 27.9 us)
+     - 49.2 / 89.8 deg
+     - 49.2 / 55.1 deg
+     - 71.4 mV
+     - 103.8 mV, 27.0 us
+     - 154.7 mV; 0.8968 to 0.9009 V
+     - PASS in 87, 169.4 uA
+     - 171.5 mV; 0 of 30 late (within 27.7 us)
+   * - ss, 0 C, 1.35 V
+     - 0.8968 to 0.9077 V
+     - 53.9 / 55.1 deg
+     - 49.2 / 55.1 deg
+     - 68.3 mV
+     - 118.3 mV, 34.7 us
+     - 132.2 mV; 0.8968 to 0.9009 V
+     - PASS in 87, 169.4 uA
+     - 156.7 mV; 0 of 30 late (within 39.9 us)
    * - ss, 0 C, 1.5 V
      - 0.8968 to 0.9077 V
      - 56.1 / 99.2 deg
-     - 68.3 mV
-     - 117.2 mV, 34.8 us
-     - 130.3 mV; 0.8968 to 0.9009 V
+     - 49.2 / 55.1 deg
+     - 68.1 mV
+     - 117.1 mV, 34.8 us
+     - 129.9 mV; 0.8968 to 0.9009 V
      - PASS in 87, 169.4 uA
-     - 159.8 mV; 0 of 30 late (within 40.9 us)
+     - 155.1 mV in 29 runs; 0 of 29 late (within 39.9 us); sample 16 gave no value
    * - ss, 70 C, 1.0 V
      - 0.8959 to 0.9110 V
-     - 66.0 / 95.8 deg
-     - 72.4 mV
+     - 66.0 / 101.8 deg
+     - 66.0 / 75.3 deg
+     - 72.3 mV
      - 106.4 mV, 27.4 us
-     - 149.0 mV; 0.8959 to 0.9012 V
+     - 148.5 mV; 0.8959 to 0.9013 V
      - PASS in 87, 164.1 uA
-     - 165.3 mV; 0 of 30 late (within 28.5 us)
+     - 167.7 mV; 0 of 30 late (within 28.3 us)
    * - ss, 70 C, 1.5 V
      - 0.8959 to 0.9110 V
      - 72.9 / 99.9 deg
-     - 71.7 mV
+     - 66.0 / 75.3 deg
+     - 71.5 mV
      - 126.3 mV, 38.3 us
-     - 141.0 mV; 0.8959 to 0.9012 V
+     - 140.5 mV; 0.8959 to 0.9013 V
      - PASS in 87, 164.1 uA
-     - 156.9 mV; 0 of 30 late (within 44.1 us)
+     - 161.9 mV; 0 of 30 late (within 43.1 us)
    * - ff, 70 C, 1.0 V
      - 0.8982 to 0.9182 V
-     - 48.9 / 90.3 deg
-     - 78.5 mV
-     - 106.9 mV, 21.4 us
-     - 171.3 mV; 0.8982 to 0.9118 V
+     - 48.9 / 91.6 deg
+     - 47.2 / 91.6 deg
+     - 78.4 mV
+     - 106.8 mV, 21.4 us
+     - 171.1 mV; 0.8982 to 0.9118 V
      - PASS in 87, 219.4 uA
-     - 189.1 mV; 1 of 30 late (up to 69.6 us)
+     - 195.6 mV; 0 of 30 late (within 21.7 us)
    * - ff, 0 C, 1.5 V
      - 0.8985 to 0.9100 V
      - 62.6 / 89.8 deg
-     - 70.9 mV
-     - 118.3 mV, 28.6 us
-     - 144.3 mV; 0.8985 to 0.9046 V
+     - 48.8 / 86.7 deg
+     - 70.8 mV
+     - 118.2 mV, 28.6 us
+     - 144.0 mV; 0.8985 to 0.9046 V
      - PASS in 87, 225.8 uA
-     - 161.2 mV; 1 of 30 late (up to 76.1 us)
+     - 164.4 mV; 0 of 30 late (within 31.7 us)
    * - ss, 0 C, 1.0 V, res and cap low
      - 0.8942 to 0.9078 V
      - 45.8 / 119.9 deg
-     - 70.8 mV
-     - 107.1 mV, 20.0 us
-     - 155.5 mV; 0.8942 to 0.9025 V
+     - 45.8 / 77.5 deg
+     - 70.7 mV
+     - 107.0 mV, 20.0 us
+     - 155.2 mV; 0.8942 to 0.9025 V
      - PASS in 87, 225.3 uA
-     - 168.0 mV; 1 of 30 late (up to 60.0 us)
+     - 172.3 mV; 0 of 30 late (within 20.6 us)
    * - ff, 70 C, 1.5 V, res and cap high
      - 0.8987 to 0.9170 V
      - 52.8 / 96.7 deg
-     - 79.3 mV
-     - 136.1 mV, 45.6 us
-     - 174.7 mV; 0.8987 to 0.9040 V
+     - 49.5 / 84.2 deg
+     - 79.2 mV
+     - 136.0 mV, 45.6 us
+     - 174.3 mV; 0.8987 to 0.9040 V
      - PASS in 87, 164.7 uA
-     - 194.5 mV; 1 of 30 late (up to 115.4 us)
+     - 198.3 mV; 1 of 30 late (50.2 us; the others within 49.2 us)
 
-The reg bench sweeps VIN itself, so its range is the same at the two ss, 70 C and the two ss,
-0 C crossings. Every row holds at every crossing but the release row under mismatch: 4 of the
-240 draws re-enter late, up to 115.4 us at ff, 70 C, 1.5 V with high passives, where the
-nominal release also takes 45.6 us. The thinnest margins are the 1 uA phase margin with low
-passives (45.8 deg), the wake-up dip in the worst draw with high passives at ff (194.5 mV) and
-the forward bias at 100 uA there at 0 C (4.92 mV against 5 mV). Start-up gave 0.907 to
-0.917 V, the sink follower 74.5 to 80.8 deg with 7.4 to 9.4 us of settling, and the array
-junction 21.9 nA at most (ss, 70 C, 1.0 V).
+The reg bench sweeps VIN itself, so its range is the same at the two ss, 70 C and the three ss,
+0 C crossings. Every row that gave its figures holds at every crossing but the release row under
+mismatch: 1 of the 269 draws re-enters late, at 50.2 us, at ff, 70 C, 1.5 V with high passives,
+where the nominal release also takes 45.6 us. At ss, 0 C, 1.5 V the step bench's run of sample
+16 gave no value: at the wake-up point's operating point ngspice's dynamic gmin stepping failed
+on an overflow in the body of one of the divider's res_xhigh_po units, and true gmin stepping
+then solved the point (VOUT 0.919 V, FB 0.307 V) and its transient settled, but sign-off voids a
+run with an ngspice error, so the three mismatch step rows read "not measured" there (listed
+open). The thinnest margins are the wake-up dip in the worst draw at ff, 70 C (198.3 mV with
+high passives, 195.6 mV at 1.0 V), the 1 uA phase margin with low passives (45.8 deg) and the
+forward bias at 100 uA at ff, 0 C with high passives (4.92 mV against 5 mV). Start-up gave
+0.907 to 0.917 V, the sink follower 74.5 to 80.8 deg with 7.4 to 9.4 us of settling, and the
+array junction 21.9 nA at most (ss, 70 C, 1.0 V).
 
 Layout
 ------
@@ -631,8 +677,9 @@ diode and mirror, the well pull-down mirror and the floor switch share a VIN wel
 NMOS row of the well generator, floor detector, steering pair and clamp sink sits on the
 substrate below that. The 22 resistor units (12 of the pull-up, 8 of the well threshold and the
 detector's 2) stand in one row of shared rings at the left, and the four 30 by 30 um well MIM
-plates in a column at the right. The substrate is tapped by a ring around the NW well and by the
-NMOS sources' rings.
+plates in a column at the right. The well path's 50 kOhm unit stands alone above the pass
+array, between the upper dummy's ring (NW) and the plates' metal4 bar. The substrate is tapped
+by a ring around the NW well and by the NMOS sources' rings.
 
 .. list-table:: Drawn core (signoff run signoff/bunlo_core.toml, extracted)
    :header-rows: 1
@@ -642,9 +689,9 @@ NMOS sources' rings.
    * - Size
      - 91.3 by 208.6 um, 19 039 um2
    * - Devices and nets (LVS)
-     - 91 and 77
+     - 128 and 78
    * - Ground current, 70 C, 1.0 V, 200 uA
-     - 2.90, 2.72, 3.32 uA at typ, slow, fast
+     - 3.47, 3.26, 4.01 uA at typ, slow, fast
 
 DRC is clean in KLayout's deck and in Magic's full rules, and LVS matches. The height is set by
 the two 203 um floor-detector resistors, and there is unused area beside the resistor row. No
@@ -653,12 +700,15 @@ density fill is drawn and antenna rules are not run.
 Open points
 -----------
 
-- Three of 90 mismatch samples re-enter the window 75.0 to 86.0 us after the 200 to 1 uA
+- Two of 90 mismatch samples re-enter the window 76.5 and 79.2 us after the 200 to 1 uA
   release, during the rebound after the catch (own row reentry_mc, section Gate paths).
 - With a gate path held on the loop keeps 45 deg at 10 uA, and at 200 uA with the down path,
   but not at 1 uA or with the up path at 200 uA at typ and fast (own row pm_active).
 - After the wake-up at ss with VIN 1.2 V and above VOUT rings for 3 to 6 us while it recovers,
   up to 7 us in the worst draw (section Gate paths).
+- In ``make crossings`` one mismatch run of the step bench (ss, 0 C, VIN 1.5 V, sample 16) is
+  void: an overflow in a divider res_xhigh_po body during dynamic gmin stepping, although the
+  point then solved and settled (section Crossings).
 - The slow corner's phase margin at 1 uA is 49.2 deg, under the 55 deg aim.
 - The ground current at fast is 4.01 uA of its 5 uA limit.
 - PSRR at the slow corner is 22.2 dB, under the 30 dB stretch limit.

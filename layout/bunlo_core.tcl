@@ -379,8 +379,7 @@ ptapring [expr {$ax - 1.1}] [expr {$ay - 1.08}] [expr {$ax + 15.57}] [expr {$ay 
 
 # WELL CAPACITOR
 # Four 30 by 30 um plates in a column right of the array. Their bottom plates
-# (VIN) share one metal3 sheet and their top plates (NW) one metal4 bar, which
-# drops over the VIN well to the NW track.
+# (VIN) share one metal3 sheet and their top plates (NWC) one metal4 bar.
 set mx [expr {$ax + 17.6}]
 set my [expr {$ay + 1.2}]
 for {set i 1} {$i <= 4} {incr i} {
@@ -390,9 +389,34 @@ for {set i 1} {$i <= 4} {incr i} {
 set capx [expr {$mx + 15.93}]
 set capvin [expr {$mx + 25.0}]
 rect m3 $mx $my [expr {$mx + 31.86}] [expr {$my + 32.0 * 3 + 30.4}]
-rect m4 [expr {$capx - 3.0}] [expr {$tracky(NW) - 0.3}] [expr {$capx + 3.0}] [expr {$my + 32.0 * 3 + 15.0}]
-via3 $capx $tracky(NW)
+rect m4 [expr {$capx - 3.0}] [expr {$my + 15.0}] [expr {$capx + 3.0}] [expr {$my + 32.0 * 3 + 15.0}]
 vwire m3 $capvin [expr {$tracky(VIN) - 0.2}] [expr {$my + 0.5}] 0.6
+
+# WELL ZERO
+# One 0.35/49.3 unit stands above the pass array. Its lower end takes NW from the
+# upper left dummy's ring in metal2; its upper end rises in metal2 to the gap
+# between the third and fourth plates, where a metal4 wire joins the plates' bar.
+set zx 44.0
+set zy 72.0
+set zl 49.3
+box [um $zx] [um $zy] [um $zx] [um $zy]
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xwellzero w 0.35 l $zl nx 1
+set zcx [expr {$zx + 0.74}]
+set zbottom [expr {$zy + 1.6}]
+set ztop [expr {$zy + $zl + 3.7}]
+set dummyx [at pass_1_0 cx]
+set dummytop [expr {[at pass_1_0 cy] + 6.1}]
+via1 $dummyx $dummytop
+vwire m2 $dummyx $dummytop [expr {$zbottom + 0.1}] 0.3
+hwire m2 [expr {$dummyx - 0.15}] $zcx $zbottom 0.3
+via1 $zcx $zbottom
+set gapy [expr {$my + 32.0 * 3 - 1.0}]
+via1 $zcx $ztop
+vwire m2 $zcx $ztop $gapy 0.3
+via2 $zcx $gapy
+square m3 $zcx $gapy 0.6
+via3 $zcx $gapy
+hwire m4 [expr {$zcx - 0.25}] $capx $gapy 0.5
 
 # TRACKS
 # Each spans its stubs, trunks and port label.
@@ -408,7 +432,7 @@ foreach {net x1 x2} [list \
     WP [dx xwellcopy] [at xwellmirror cx] \
     FLOOR [sx xfloorassist1] [at xfloorswitch cx] \
     G $trunkx(G) [at xsense3 cx] \
-    NW $rx(xpullup1) $capx \
+    NW $rx(xpullup1) [dx xsteerwell] \
     ISNS [sx xsense1] 72.0 \
     VIN $rx(xpullup12) $capvin] {
     hwire m3 [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] $tracky($net) 0.4

@@ -16,7 +16,7 @@
 module bunlo_ldo_open(VIN, VSS, REF, VOUT, FBD, FBI, G, DRV, NW);
     inout VIN, VSS, REF, VOUT, FBD, FBI, G, DRV, NW;
     electrical VIN, VSS, REF, VOUT, FBD, FBI, G, DRV, NW;
-    electrical CZ, PD, PU, TRACK;
+    electrical CZ, PD, PU, TRACK, NWC;
 
     // PASS ARRAY, REPLICA AND SENSE COPY
     parameter real pass_units = 14;
@@ -100,7 +100,9 @@ module bunlo_ldo_open(VIN, VSS, REF, VOUT, FBD, FBI, G, DRV, NW);
     parameter real junction_i = 1e-7;       // array junction current with VIN - NW at clamp_v
     parameter real junction_n = 1.5;
     parameter real r_well = 2e6;
-    parameter real c_well = 7.2e-12;
+    parameter real c_well = 7.2e-12;        // compensation plates, VIN to NWC
+    parameter real r_well_zero = 50e3;      // NWC to NW, the well path's zero
+    parameter real c_nw = 0.6e-12;          // NW's own capacitance
 
     // COMPENSATION AND NODES
     parameter real c_c = 40e-12;
@@ -220,7 +222,9 @@ module bunlo_ldo_open(VIN, VSS, REF, VOUT, FBD, FBI, G, DRV, NW);
         I(PU, DRV) <+ catch_up;
         I(VIN, PU) <+ up_load + c_up * ddt(V(VIN, PU));
         I(DRV, VSS) <+ c_drv * ddt(V(DRV, VSS));
-        I(VIN, NW) <+ restore + c_well * ddt(V(VIN, NW));
+        I(VIN, NW) <+ restore + c_nw * ddt(V(VIN, NW));
+        I(VIN, NWC) <+ c_well * ddt(V(VIN, NWC));
+        I(NWC, NW) <+ V(NWC, NW) / r_well_zero;
         I(NW, VSS) <+ well_down;
         I(VOUT, FBD) <+ V(VOUT, FBD) / r_top + c_ff * ddt(V(VOUT, FBD));
         I(FBD, VSS) <+ V(FBD, VSS) / r_bottom + c_fb * ddt(V(FBD, VSS));

@@ -86,17 +86,34 @@ def test_compensation_branch_and_divider_from_their_transfer():
     assert c_ff == pytest.approx(0.6e-12, rel=0.01) and c_fb == pytest.approx(0.15e-12, rel=0.02)
 
 
+# each branch: its sweep, its admittance, a truth and its fit
+BRANCHES = {
+    "compensation": (np.logspace(3, 7, 41), model.compensation_branch,
+                     {"c_c": 40e-12, "r_z": 41e3, "c_shunt": 1.5e-12}, model.fit_compensation),
+    # the core run's sweep: 1 kHz to 1 MHz, ten points a decade
+    "well": (np.logspace(3, 6, 31), model.well_branch,
+             {"g_well": 0.5e-6, "c_nw": 0.6e-12, "c_well": 7.2e-12, "r_well_zero": 50e3}, model.fit_well_branch),
+}
+
+
+@pytest.mark.parametrize("branch", BRANCHES)
 @pytest.mark.parametrize("garble", [
     lambda freq, admittance: 1 / (1j * 2 * np.pi * freq * 1e-3),
     lambda freq, admittance: admittance * (1 + 0.3 * np.sin(np.arange(freq.size))),
     lambda freq, admittance: admittance[:5],
 ])
-def test_compensation_branch_it_cannot_follow_fails(garble):
-    freq = np.logspace(3, 7, 41)
-    admittance = model.compensation_branch(freq, {"c_c": 40e-12, "r_z": 41e3, "c_shunt": 1.5e-12})
-    admittance = garble(freq, admittance)
+def test_branch_it_cannot_follow_fails(branch, garble):
+    freq, admittance_of, truth, fit_branch = BRANCHES[branch]
+    admittance = garble(freq, admittance_of(freq, truth))
     with pytest.raises(ModelError):
-        model.fit_compensation(freq[:admittance.size], admittance)
+        fit_branch(freq[:admittance.size], admittance)
+
+
+def test_well_branch_from_its_admittance():
+    freq, admittance_of, truth, _ = BRANCHES["well"]
+    found, rms = model.fit_well_branch(freq, admittance_of(freq, truth))
+    assert rms < 1e-4
+    assert found == pytest.approx({"c_nw": 0.6e-12, "c_well": 7.2e-12, "r_well_zero": 50e3}, rel=0.01)
 
 
 def test_capacitance_of_an_inductive_reading_fails():

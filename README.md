@@ -55,10 +55,10 @@ a SystemVerilog self-test controller that steps the sink through its codes and r
 
 The drawn core is 91.3 by 208.6 um (19 039 um2 in `signoff run signoff/bunlo_core.toml`). The
 22 resistor units (well pull-up, well threshold and floor detector) stand in a column at the left
-and the four well MIM plates at the right. Between them sit the pass array in its NW well with
-the clamp's replica beside it, the VIN well with the drive replica, the sense copy and the floor
-detector's replica copy, and below them the NMOS row of the well generator, floor detector and
-steering pair. The picture is made from the GDS by `layout/plot.py` (`make layout`, then
+and the four well MIM plates at the right, behind the well path's 50 kOhm unit, which stands
+above the array. Between them sit the pass array in its NW well with the clamp's replica beside
+it, the VIN well with the drive replica, the sense copy and the floor detector's replica copy,
+and below them the NMOS row of the well generator, floor detector and steering pair. The picture is made from the GDS by `layout/plot.py` (`make layout`, then
 `$PYTHON_EXE layout/plot.py`).
 
 ![bunlo_core layout](doc/bunlo_core.png)
@@ -78,17 +78,17 @@ the same run, with every row and its plots, into [doc/datasheet.rst](doc/datashe
 | VOUT at 1.2 V, 100 uA | 0.855 to 0.945 V | 0.9039 V | | | met |
 | Lowest VOUT, VIN 1.0 to 1.5 V, 1 to 200 uA, each load from its own operating point | at least 0.855 V | 0.8976 V | 0.8968 V | 0.8982 V | met |
 | Highest VOUT, same sweep | at most 0.945 V | 0.9096 V | 0.9077 V | 0.9182 V | met |
-| Mean less 3 sigma of VOUT, 30 samples, 1.0 V, 200 uA | at least 0.85 V | | 0.8791 V | | met, extracted core |
+| Mean less 3 sigma of VOUT, 30 samples, 1.0 V, 200 uA | at least 0.85 V | | 0.8784 V | | met, extracted core |
 | Quiescent current, 1.2 V, no load | at most 2.5 uA | 1.101 uA | | | met |
 | Ground current, 70 C, 1.0 V, 200 uA | at most 5 uA | 3.47 uA | 3.26 uA | 4.01 uA | met, extracted core (also in `signoff/bunlo_core.toml`) |
 | Undershoot, 10 to 100 uA in 1 us | at most 200 mV | 72 mV | 72 mV | 78 mV | met |
 | Phase margin at 1 uA | at least 45 deg | 55.5 deg | 49.2 deg | 50.4 deg | met |
-| Phase margin at 200 uA | at least 45 deg | 66.9 deg | 72.0 deg | 103.2 deg | met |
+| Phase margin at 200 uA | at least 45 deg | 78.9 deg | 89.8 deg | 103.1 deg | met |
 | VOUT at 400 us, VIN ramped from 0 in 100 us | 0.855 to 0.945 V | 0.9091 V | 0.9072 V | 0.9182 V | met |
 | Self-test PASS | 1 | 1 | 1 | 1 | met |
 | Clocks from TM to PASS | at most 100 | 87 | 87 | 87 | met |
 | PSRR at 1 kHz, 100 uA (stretch) | at least 30 dB | 45.1 dB | 22.2 dB | 42.0 dB | missed at slow |
-| Model against transistors on undershoot | at most 20 % | 0.1 % | 3.9 % | 8.1 % | met (model) |
+| Model against transistors on undershoot | at most 20 % | 0.3 % | 3.9 % | 8.3 % | met (model) |
 | Failed checks of the controller bench | 0 | 0 of 42 tests | | | met (RTL) |
 | Unknown controller outputs after reset | 0 | 0 | | | met (RTL) |
 | Routing violations of the controller | 0 | 0 | | | met (routed) |
@@ -102,14 +102,15 @@ Our own rows, from the same run (mismatch rows: 30 samples at each corner, worst
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| Undershoot on the 1 to 200 uA wake-up step in 1 us | at most 200 mV | 148 mV | 156 mV | 165 mV | met |
-| The same, 30 mismatch samples | at most 200 mV | 165 mV | 172 mV | 184 mV | met |
+| Undershoot on the 1 to 200 uA wake-up step in 1 us | at most 200 mV | 147 mV | 155 mV | 165 mV | met |
+| The same, 30 mismatch samples | at most 200 mV | 167 mV | 172 mV | 190 mV | met |
 | VOUT's mean 180 to 200 us after that wake-up, VIN 1.0, 1.2 and 1.5 V | 0.855 to 0.945 V | 0.8976 to 0.9027 V | 0.8968 to 0.9009 V | 0.8982 to 0.9118 V | met |
 | Overshoot after 100 to 10 and 200 to 1 uA releases | at most 200 mV | 124 mV | 104 mV | 128 mV | met |
-| The same, 30 mismatch samples | at most 200 mV | 134 mV | 115 mV | 137 mV | met |
+| The same, 30 mismatch samples | at most 200 mV | 130 mV | 113 mV | 135 mV | met |
 | Time to re-enter the window after those releases | at most 50 us | 32.0 us | 27.0 us | 33.5 us | met |
-| The same, 30 mismatch samples | at most 50 us | 86.0 us | 27.9 us | 83.5 us | missed at typ, 1 of 30, and fast, 2 of 30 |
-| Time for VIN - NW to come within 5 mV after the 200 to 1 uA release | at most 100 us | | 69.2 us | | met |
+| The same, 30 mismatch samples | at most 50 us | 36.2 us | 27.7 us | 79.2 us | missed at fast, 2 of 30 |
+| Time for VIN - NW to come within 5 mV after the 200 to 1 uA release | at most 100 us | | 70.1 us | | met |
+| Phase margin at 1 and 200 uA, VIN 1.0, 1.1, 1.2, 1.3, 1.35, 1.4 and 1.5 V | at least 45 deg | 52.0 deg | 49.2 deg | 47.2 deg | met |
 | Phase margin with a gate path held on, 1, 10 and 200 uA | at least 45 deg | 17.8 deg | 21.6 deg | 14.8 deg | missed at 1 uA, and at 200 uA at typ and fast |
 | VOUT after a 100 ms VIN ramp from the zero-current state | 0.855 to 0.945 V | 0.9091 V | 0.9072 V | 0.9182 V | met |
 | Drive available at 1.0 V, 200 uA point | at least 400 uA | | 1000 uA | | met |
@@ -122,7 +123,7 @@ Our own rows, from the same run (mismatch rows: 30 samples at each corner, worst
 
 The two missed own rows are listed in `signoff/pending` with their reasons, and so is the PSRR
 stretch row. With a gate path held on by a DC current, the loop keeps 68 to 79 deg at 10 uA and
-122 to 149 deg with the down path at 200 uA, but not at 1 uA or with the up path at 200 uA at
+111 to 122 deg with the down path at 200 uA, but not at 1 uA or with the up path at 200 uA at
 typ and fast (see the regulator notes, section Gate paths). `signoff run
 signoff/bunlo_core.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match, its ground-current
 row met on the extracted core, and the layout fault caught. The routed controller takes
@@ -147,7 +148,7 @@ install the Python packages.
 | `make startslow` | start-up on a 100 ms VIN ramp at the three corners |
 | `make layout` | draws `bunlo_core` with Magic into build/layout/bunlo_core.gds |
 | `make pex` | draws and extracts the core, then runs typ, step and loop on it at typical |
-| `make crossings` | each block's benches at the crossings of the specification's ranges (outside CI, about 22 minutes on 8 cores) |
+| `make crossings` | each block's benches at the crossings of the specification's ranges (outside CI, about 60 minutes on 8 cores) |
 | `make model CORNER=tt` | fits the Verilog-A model from block runs at one corner and compares its load step with the transistors' |
 | `make rtl-bench`, `make reset-bench` | the controller's cocotb bench and its reset test in Icarus |
 | `make flow` | the controller through the stock OpenROAD flow (sky130hd), 100 kHz, slow and fast Liberty |
@@ -171,11 +172,14 @@ and the datasheet. The gate drive and the well generator hold no state: two clas
 take the wake-up and the release, and the well has a resistive pull-up, a floor-gated pull-down
 and a steering clamp. The Miller resistor tracks the load, so the gate paths settle at heavy
 load, and after a wake-up VOUT comes back into the window at every VIN. It rings for 3 to 6 us
-while it recovers at ss with VIN 1.2 V and above.
+while it recovers at ss with VIN 1.2 V and above. A zero in the well path, 50 kOhm in series
+with the well plates, keeps the loop's margin at 200 uA where the well pull-down is partly on
+(ss, 0 C, VIN 1.1 to 1.4 V), so the loop keeps 45 deg at 1 and 200 uA at every VIN
+(`pm_vin`).
 
-`signoff run signoff/bunlo.toml` ends SIGNOFF OPEN because two own rows are missed: three of 90
+`signoff run signoff/bunlo.toml` ends SIGNOFF OPEN because two own rows are missed: two of 90
 mismatch samples re-enter the window late after the release (`reentry_mc`), and the loop has too
 little margin with a gate path held on at 1 uA, and with the up path at 200 uA at typ and fast
 (`pm_active`).
-`signoff/pending` lists them, with the PSRR stretch row and the divider, sink and window
-comparator, which are not drawn yet.
+`signoff/pending` lists them, with the PSRR stretch row, the divider, sink and window
+comparator, which are not drawn yet, and one void mismatch run of `make crossings`.
