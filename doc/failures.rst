@@ -510,7 +510,8 @@ Loop margin at 200 uA, ss, 0 C, VIN 1.1 to 1.4 V
       (schematic).
 
    The design takes 50 kOhm of high_po between NW and the plates (regulator notes, section
-   Well-bias generator and clamp). Row ``pm_vin`` is met at every corner and VIN (Results).
+   Well-bias generator and clamp). Row ``pm_vin`` is met at every corner and VIN (regulator
+   notes, section Results).
 
 Booster
    With the gate paths in place the transient booster moved no figure by more than 1 mV

@@ -98,7 +98,10 @@ the pull-down is partly on, so the well path sets the loop's crossover, near 200
 50 kOhm in series with the plates puts a zero near 440 kHz into the well path, which lifts the
 margin there from 43 to 55 deg at worst (section Results; design failures, Regulator: loop
 margin at 200 uA, ss, 0 C, VIN 1.1 to 1.4 V). Where the pull-down is off the resistor carries
-no signal, and no other row moved.
+no signal. Between the sign-off runs before and after it, the other rows without mismatch moved
+by 1.5 mV (wake-up dip at slow) and 0.9 us (well return) at most. With a path held on, the down
+path's margin at 200 uA at typ fell from 148.9 to 111.1 deg, far above the up path's 43.0 deg,
+which sets that row.
 
 G has two floors. At ss, 0 C the replica cannot carry the cap current above the node under the
 cap device, and G falls onto that node. At every other corner G stops where the drive replica
