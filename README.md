@@ -148,7 +148,7 @@ install the Python packages.
 | `make startslow` | start-up on a 100 ms VIN ramp at the three corners |
 | `make layout` | draws `bunlo_core` with Magic into build/layout/bunlo_core.gds |
 | `make pex` | draws and extracts the core, then runs typ, step and loop on it at typical |
-| `make crossings` | each block's benches at the crossings of the specification's ranges (outside CI, about 60 minutes on 8 cores) |
+| `make crossings` | each block's benches at the crossings of the specification's ranges (outside CI, about 60 minutes on 8 cores); like `signoff sim`, it ends in an error while a row misses or gives no value at a crossing |
 | `make model CORNER=tt` | fits the Verilog-A model from block runs at one corner and compares its load step with the transistors' |
 | `make rtl-bench`, `make reset-bench` | the controller's cocotb bench and its reset test in Icarus |
 | `make flow` | the controller through the stock OpenROAD flow (sky130hd), 100 kHz, slow and fast Liberty |
