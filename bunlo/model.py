@@ -437,24 +437,34 @@ def compensation_branch(freq, p):
     return 1 / (1 / (1j * omega * p["c_c"]) + 1 / (1 / p["r_z"] + 1j * omega * p["c_shunt"]))
 
 
-def fit_compensation(freq, admittance):
-    """Cc, Rz and the shunt across Rz from the admittance of the branch, the tracking device off."""
+def usable_admittance(freq, admittance, what):
+    """The admittance as an array, or ModelError if too short, zero or not finite."""
     admittance = np.asarray(admittance)
     if freq.size < 10 or not np.all(np.isfinite(admittance)) or np.any(admittance == 0):
-        raise ModelError(f"Cc: {freq.size} frequencies, or admittances that are zero or not finite")
-    names = ["c_c", "r_z", "c_shunt"]
+        raise ModelError(f"{what}: {freq.size} frequencies, or admittances that are zero or not finite")
+    return admittance
 
+
+def fit_branch(freq, admittance, branch, names, start, lower, upper, what):
+    """The named parameters of a branch's admittance, fitted in relative error."""
     def residual(x):
-        error = (compensation_branch(freq, dict(zip(names, x))) - admittance) / np.abs(admittance)
+        error = (branch(freq, dict(zip(names, x))) - admittance) / np.abs(admittance)
         return np.concatenate([error.real, error.imag])
 
+    x, rms = fit(residual, start, lower, upper, what)
+    check_fit(what, rms, 0.02)
+    return dict(zip(names, x)), rms
+
+
+def fit_compensation(freq, admittance):
+    """Cc, Rz and the shunt across Rz from the admittance of the branch, the tracking device off."""
+    admittance = usable_admittance(freq, admittance, "Cc")
     # Cc from the lowest frequency, Rz from the real part of the impedance there
     start = [np.imag(admittance[0]) / (2 * np.pi * freq[0]), np.real(1 / admittance[0]), 1e-12]
     if not (start[0] > 0 and start[1] > 0):
         raise ModelError(f"Cc: {start[0]:.3g} F and {start[1]:.3g} Ohm at {freq[0]:.3g} Hz, not a series RC")
-    x, rms = fit(residual, start, [1e-14, 10.0, 0.0], [1e-9, 1e8, 1e-10], "Cc, Rz and shunt")
-    check_fit("Cc, Rz and shunt", rms, 0.02)
-    return dict(zip(names, x)), rms
+    return fit_branch(freq, admittance, compensation_branch, ["c_c", "r_z", "c_shunt"], start,
+                      [1e-14, 10.0, 0.0], [1e-9, 1e8, 1e-10], "Cc, Rz and shunt")
 
 
 def well_branch(freq, p):
@@ -466,22 +476,13 @@ def well_branch(freq, p):
 
 def fit_well_branch(freq, admittance):
     """The plates, the zero resistor in series with them and NW's own capacitance."""
-    admittance = np.asarray(admittance)
-    if freq.size < 10 or not np.all(np.isfinite(admittance)) or np.any(admittance == 0):
-        raise ModelError(f"NW: {freq.size} frequencies, or admittances that are zero or not finite")
-    names = ["g_well", "c_nw", "c_well", "r_well_zero"]
-
-    def residual(x):
-        error = (well_branch(freq, dict(zip(names, x))) - admittance) / np.abs(admittance)
-        return np.concatenate([error.real, error.imag])
-
+    admittance = usable_admittance(freq, admittance, "NW")
     # the whole capacitance and the conductance from the lowest frequency
     start = [np.real(admittance[0]), 0.5e-12, np.imag(admittance[0]) / (2 * np.pi * freq[0]), 50e3]
     if not (start[0] > 0 and start[2] > 0):
         raise ModelError(f"NW: {start[0]:.3g} S and {start[2]:.3g} F at {freq[0]:.3g} Hz, not a capacitor")
-    x, rms = fit(residual, start, [0.0, 0.0, 1e-14, 1.0], [1e-3, 1e-10, 1e-9, 1e8], "NW plates and zero")
-    check_fit("NW plates and zero", rms, 0.02)
-    found = dict(zip(names, x))
+    found, rms = fit_branch(freq, admittance, well_branch, ["g_well", "c_nw", "c_well", "r_well_zero"], start,
+                            [0.0, 0.0, 1e-14, 1.0], [1e-3, 1e-10, 1e-9, 1e8], "NW plates and zero")
     del found["g_well"]  # the pull-up and junction have a fit of their own
     return found, rms
 

@@ -316,7 +316,7 @@ marked as our own.
      - datasheet; regulator notes
    * - R19
      - moderate
-     - Loop at 200 uA, ss, 0 C, VIN 1.28 to 1.37 V: 43.4 to 44.5 deg; the benches ran ss at 1.0
-       and 1.5 V only.
+     - Loop at 200 uA, ss, 0 C: 43.4 and 43.9 deg at VIN 1.35 and 1.3 V (extracted core); the
+       benches ran ss at 1.0 and 1.5 V only.
      - 50 kOhm in series with the well plates.
      - own row pm_vin

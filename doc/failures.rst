@@ -491,7 +491,7 @@ Loop margin at 200 uA, ss, 0 C, VIN 1.1 to 1.4 V
    Cause: between those VIN the gate sits near the driver's cap at 200 uA and the well
    pull-down is partly on. Above the NW pole the well path's gain is the pull-down's
    transconductance over the well plates, and it raised the crossover from about 47 kHz (a
-   scratch run with NW held to VIN at AC: 97 deg) to 180 kHz, where the zero of the tracking Rz,
+   scratch run on the extracted core with NW held to VIN at AC: 97 deg) to 180 kHz, where the zero of the tracking Rz,
    11 to 14 kOhm at 200 uA, lends little phase. Without the tracking device the point had
    65.5 deg.
 
@@ -504,7 +504,7 @@ Loop margin at 200 uA, ss, 0 C, VIN 1.1 to 1.4 V
       1.0 V the pull-down ran out, VOUT stood at 0.887 V at 200 uA and the loop crossed at
       12 kHz. Not taken.
    3. A pole in the pull-down, 2 to 8 pF on its mirror node: 69 to 89 deg at 1.35 V, but at
-      1.0 V, where the well path carries the loop, 35, 27 and 21 deg. Not taken.
+      1.0 V, where the well path carries the loop, 35, 27 and 21 deg (schematic). Not taken.
    4. A zero in the well path, a resistor in series with the plates: 100 kOhm gave 58.7 deg at
       worst with 10.8 dB of gain margin, 400 kOhm 11.8 deg, 50 kOhm 58.2 deg with 14.8 dB
       (schematic).
@@ -524,6 +524,12 @@ Layout
 Trunks without their top via
    The metal2 risers had a via2 at the channel end only, so G, NW, NA and ND were split and LVS
    failed. Each riser now has a via2 at both ends.
+
+Well zero: NW track cut short
+   Drawing the well zero, the NW track was ended at its label, left of the steering unit's
+   contacts, so LVS found NW split in two, and the via2 under the zero's metal4 wire had a
+   metal3 pad under the 0.24 um2 minimum area. The track spans the steering unit's drain again,
+   and the pad is 0.6 um square.
 
 Metal1 area on unused gate pads
    The generator's poly-contact pad on a 0.18 um gate is 0.29 by 0.23 um, under the 0.083 um2

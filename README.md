@@ -58,8 +58,8 @@ The drawn core is 91.3 by 208.6 um (19 039 um2 in `signoff run signoff/bunlo_cor
 and the four well MIM plates at the right, behind the well path's 50 kOhm unit, which stands
 above the array. Between them sit the pass array in its NW well with the clamp's replica beside
 it, the VIN well with the drive replica, the sense copy and the floor detector's replica copy,
-and below them the NMOS row of the well generator, floor detector and steering pair. The picture is made from the GDS by `layout/plot.py` (`make layout`, then
-`$PYTHON_EXE layout/plot.py`).
+and below them the NMOS row of the well generator, floor detector and steering pair. The picture
+is made from the GDS by `layout/plot.py` (`make layout`, then `$PYTHON_EXE layout/plot.py`).
 
 ![bunlo_core layout](doc/bunlo_core.png)
 
